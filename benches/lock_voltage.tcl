@@ -1,0 +1,99 @@
+namespace eval lock_voltage {
+    variable target_ps 500.0
+}
+
+# Rows of {control drive_ps dut_ps}, in file order.
+proc lock_voltage::read_curve {path} {
+    if {![file readable $path]} {
+        error "no delay curve at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set rows {}
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    foreach line [split [string trim $text] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} {
+            error "delay curve line \"$line\" does not hold three numbers"
+        }
+        foreach field $fields {
+            if {![regexp $number $field]} {
+                error "delay curve line \"$line\" does not hold three numbers"
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] < 2} {
+        error "delay curve $path holds [llength $rows] points, at least 2 are needed"
+    }
+    return [lsort -real -index 0 $rows]
+}
+
+# The control voltage where the delay of column 2 (the cell under test) falls through the target.
+# A curve that crosses more than once is not monotonic and gives no answer.
+proc lock_voltage::crossing {rows {column 2}} {
+    variable target_ps
+    set found {}
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        set low [lindex $rows [expr {$i - 1}]]
+        set high [lindex $rows $i]
+        set v1 [lindex $low 0]
+        set v2 [lindex $high 0]
+        set d1 [lindex $low $column]
+        set d2 [lindex $high $column]
+        if {$v1 == $v2} {
+            error "delay curve has two points at $v1 V"
+        }
+        if {$d2 > $d1} {
+            error "delay rises from $d1 ps at $v1 V to $d2 ps at $v2 V"
+        }
+        if {$d1 >= $target_ps && $d2 < $target_ps} {
+            lappend found [expr {$v1 + ($v2 - $v1) * ($d1 - $target_ps) / ($d1 - $d2)}]
+        }
+    }
+    if {[llength $found] == 0} {
+        lassign [lindex $rows 0] v1 - -
+        lassign [lindex $rows end] v2 - -
+        error "delay never passes $target_ps ps between $v1 and $v2 V"
+    }
+    return [lindex $found 0]
+}
+
+# Delay of a column at a control voltage inside the curve, by linear interpolation.
+proc lock_voltage::delay_at {rows control column} {
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        set v1 [lindex $rows [expr {$i - 1}] 0]
+        set v2 [lindex $rows $i 0]
+        if {$control >= $v1 && $control <= $v2} {
+            set d1 [lindex $rows [expr {$i - 1}] $column]
+            set d2 [lindex $rows $i $column]
+            return [expr {$d1 + ($d2 - $d1) * ($control - $v1) / ($v2 - $v1)}]
+        }
+    }
+    error "control voltage $control V lies outside the delay curve"
+}
+
+proc lock_voltage::report {path} {
+    set rows [read_curve $path]
+    set lock [crossing $rows]
+    set excess [expr {[delay_at $rows $lock 2] - [delay_at $rows $lock 1]}]
+    puts [format "vctrl_lock_v = %.4f" $lock]
+    puts [format "edge_excess_ps = %.2f" $excess]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {
+        if {[llength $argv] == 1} {
+            lock_voltage::report [lindex $argv 0]
+        } elseif {[info exists env(SIGNOFF_DIR)]} {
+            lock_voltage::report [file join $env(SIGNOFF_DIR) delay_curve.txt]
+        } else {
+            error "usage: tclsh lock_voltage.tcl ?curve?, or set SIGNOFF_DIR"
+        }
+    } problem]} {
+        puts stderr "lock_voltage: $problem"
+        exit 1
+    }
+}

@@ -1,0 +1,94 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lock_voltage.tcl]
+set cases [file join $root tests cases lock_voltage]
+
+proc curve {name} {
+    return [lock_voltage::read_curve [file join $::cases $name.txt]]
+}
+
+proc near {value expected {tolerance 1e-9}} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# CROSSING
+
+test lock-1 {crossing is interpolated inside its segment} {
+    near [lock_voltage::crossing [curve between]] [expr {0.75 + 0.05 * 40 / 60.0}]
+} 1
+
+test lock-2 {the file order of the sweep does not matter} {
+    near [lock_voltage::crossing [curve descending]] [expr {0.75 + 0.05 * 40 / 60.0}]
+} 1
+
+test lock-3 {a point exactly on the target is the crossing} {
+    near [lock_voltage::crossing [curve on_point]] 0.75
+} 1
+
+test lock-4 {a curve that stays 0.01 ps above the target has no crossing} -body {
+    lock_voltage::crossing [curve above_target]
+} -returnCodes error -match glob -result {delay never passes 500.0 ps*}
+
+test lock-5 {a curve 0.01 ps below the target crosses near its end} {
+    near [lock_voltage::crossing [curve just_below_target]] [expr {0.75 + 0.05 * 20 / 20.01}]
+} 1
+
+test lock-6 {a delay that rises with the control voltage is refused} -body {
+    lock_voltage::crossing [curve rising]
+} -returnCodes error -match glob -result {delay rises*}
+
+test lock-7 {two points at one control voltage are refused} -body {
+    lock_voltage::crossing [curve repeated]
+} -returnCodes error -match glob -result {*two points at 0.70 V}
+
+# EDGE EXCESS
+
+test lock-8 {excess is the cell under test minus the sharply driven cell} {
+    set rows [curve between]
+    set lock [lock_voltage::crossing $rows]
+    near [expr {[lock_voltage::delay_at $rows $lock 2] - [lock_voltage::delay_at $rows $lock 1]}] [expr {500 - (520 - 50 * 40 / 60.0)}] 1e-6
+} 1
+
+test lock-9 {excess turns negative when the sharply driven cell is slower} {
+    set rows [curve drive_faster]
+    set lock [lock_voltage::crossing $rows]
+    expr {[lock_voltage::delay_at $rows $lock 2] - [lock_voltage::delay_at $rows $lock 1] > 0}
+} 1
+
+test lock-10 {a control voltage outside the sweep is refused} -body {
+    lock_voltage::delay_at [curve between] 0.9 2
+} -returnCodes error -match glob -result {*outside the delay curve}
+
+# BAD INPUT
+
+test lock-11 {a missing curve fails} -body {
+    curve no_such_curve
+} -returnCodes error -match glob -result {no delay curve at*}
+
+test lock-12 {a field that is not a number fails} -body {
+    curve garbled
+} -returnCodes error -match glob -result {*does not hold three numbers}
+
+test lock-13 {a line with two fields fails} -body {
+    curve short_line
+} -returnCodes error -match glob -result {*does not hold three numbers}
+
+test lock-14 {one point is not a curve} -body {
+    curve one_point
+} -returnCodes error -match glob -result {*holds 1 points*}
+
+test lock-15 {an empty curve fails} -body {
+    curve empty
+} -returnCodes error -match glob -result {*holds 0 points*}
+
+test lock-16 {the script exits 1 and prints no figure on a bad curve} -body {
+    exec tclsh [file join $root benches lock_voltage.tcl] [file join $cases garbled.txt]
+} -returnCodes error -match glob -result {*does not hold three numbers*}
+
+test lock-17 {the script prints both figures} {
+    exec tclsh [file join $root benches lock_voltage.tcl] [file join $cases between.txt]
+} "vctrl_lock_v = 0.7833\nedge_excess_ps = 13.33"
+
+cleanupTests

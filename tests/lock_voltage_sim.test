@@ -1,0 +1,71 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lock_voltage.tcl]
+
+# The lock voltage from the sweep is checked against a second simulation run at that voltage, on the
+# schematic at tt. The sweep interpolates over 25 mV, which leaves under 2 ps of error on this curve.
+set folder [file join $root build tests lock_voltage_sim]
+file delete -force $folder
+file mkdir $folder
+
+proc deck_text {root control_block} {
+    set channel [open [file join $root benches delay.sp]]
+    set bench [read $channel]
+    close $channel
+    set lines [split $bench \n]
+    set body [join [lrange $lines 1 end] \n]
+    set body [string range $body 0 [expr {[string first .control $body] - 1}]]
+    return "[lindex $lines 0]
+.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include [file join $root cells delay_cell.spice]
+$body
+$control_block
+.end
+"
+}
+
+proc run_deck {name text} {
+    set path [file join $::folder $name.sp]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    set home [pwd]
+    cd $::folder
+    try {
+        return [exec ngspice -b $name.sp 2>@1]
+    } finally {
+        cd $home
+    }
+}
+
+set channel [open [file join $folder .spiceinit] w]
+puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+close $channel
+
+test lock-sim-1 {the cell delay at the interpolated lock voltage is 500 ps} -body {
+    set bench [open [file join $root benches delay.sp]]
+    set text [read $bench]
+    close $bench
+    set control [string range $text [string first .control $text] [expr {[string first .endc $text] + 4}]]
+    run_deck sweep [deck_text $root $control]
+    set lock [lock_voltage::crossing [lock_voltage::read_curve [file join $folder delay_curve.txt]]]
+
+    set check [format {.control
+op
+let half_now = v(vdd)/2
+set half = $&half_now
+alter vcontrol dc = %.5f
+tran 5p 8.2n
+meas tran dut_delay trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
+let dut_ps = dut_delay*1e12
+echo "CHECK $&dut_ps"
+.endc} $lock]
+    set output [run_deck check [deck_text $root $check]]
+    regexp {CHECK (\S+)} $output - delay
+    expr {abs($delay - 500.0) < 3.0 ? "ok" : "delay $delay ps at $lock V"}
+} -result ok
+
+
+cleanupTests

@@ -1,0 +1,1 @@
+package ifneeded tiles 0.1 [list source [file join $dir tiles.tcl]]
