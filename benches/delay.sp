@@ -33,7 +33,8 @@ foreach control 0.650 0.675 0.700 0.725 0.750 0.775 0.800 0.825 0.850 0.875 0.90
   meas tran dut_delay trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
   let drive_ps = drive_delay*1e12
   let dut_ps = dut_delay*1e12
-  echo "$control $&drive_ps $&dut_ps" >> $curve
+  let bias = v(vp)[0]
+  echo "$control $&drive_ps $&dut_ps $&bias" >> $curve
 end
 
 * CONTROL AT THE SUPPLY
@@ -44,6 +45,7 @@ meas tran fast_delay trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
 let fast_drive_ps = fast_drive_delay*1e12
 let fast_ps = fast_delay*1e12
 echo "fast_ps = $&fast_ps"
-echo "$supply $&fast_drive_ps $&fast_ps" >> $curve
+let bias = v(vp)[0]
+echo "$supply $&fast_drive_ps $&fast_ps $&bias" >> $curve
 .endc
 .end

@@ -2,7 +2,7 @@ namespace eval lock_voltage {
     variable target_ps 500.0
 }
 
-# Rows of {control drive_ps dut_ps}, in file order.
+# Rows of {control drive_ps dut_ps bias_v}, sorted by control voltage.
 proc lock_voltage::read_curve {path} {
     if {![file readable $path]} {
         error "no delay curve at $path"
@@ -15,12 +15,12 @@ proc lock_voltage::read_curve {path} {
     set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     foreach line [split [string trim $text] \n] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
-            error "delay curve line \"$line\" does not hold three numbers"
+        if {[llength $fields] != 4} {
+            error "delay curve line \"$line\" does not hold four numbers"
         }
         foreach field $fields {
             if {![regexp $number $field]} {
-                error "delay curve line \"$line\" does not hold three numbers"
+                error "delay curve line \"$line\" does not hold four numbers"
             }
         }
         lappend rows $fields
@@ -61,7 +61,7 @@ proc lock_voltage::crossing {rows {column 2}} {
     return [lindex $found 0]
 }
 
-# Delay of a column at a control voltage inside the curve, by linear interpolation.
+# A column at a control voltage inside the curve, by linear interpolation.
 proc lock_voltage::delay_at {rows control column} {
     for {set i 1} {$i < [llength $rows]} {incr i} {
         set v1 [lindex $rows [expr {$i - 1}] 0]
@@ -80,6 +80,7 @@ proc lock_voltage::report {path} {
     set lock [crossing $rows]
     set excess [expr {[delay_at $rows $lock 2] - [delay_at $rows $lock 1]}]
     puts [format "vctrl_lock_v = %.4f" $lock]
+    puts [format "bias_lock_v = %.4f" [delay_at $rows $lock 3]]
     puts [format "edge_excess_ps = %.2f" $excess]
 }
 

@@ -85,3 +85,33 @@ First review
      - minor
      - A 25 fF hold capacitor with an 8 kOhm switch, about 65 uA in all.
      - Not built yet: the resolve bench's supply figure at five corners.
+
+Second review
+-------------
+
+These cases came from a reading of the plan and the specification, with nothing simulated. Each was run where a built part could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Releasing ``rst`` just as a ``tap8`` edge arrives lets the start flip-flop take the edge while the PFD's ``tap8`` flip-flop misses it. UP then holds vctrl at VDD on every cycle and the line never locks.
+     - critical
+     - The start flip-flop is set from the output of the PFD's ``tap8`` flip-flop, so one flip-flop decides whether the edge counted.
+     - Not built yet: a schematic test that sweeps the ``rst`` release across one clock period. Listed as ``dll:pfd_start_race``.
+   * - S2
+     - The sampler's delay mismatch (about 4 ps between neighbouring detectors) moves into the phases, because the loop equalises detected intervals, and the model samples at the exact edges.
+     - major
+     - Measure the spread of the sampling instant over mismatch, add it to each detector's sample times in the model, and shorten the tracking constant until the 3 ps budget holds.
+     - Not built yet. Listed as ``zcd_frontend:sampling_skew``.
+   * - S3
+     - The first delay cell is driven by the input buffer's sharp edge and the others by starved stages, so the line carries a systematic skew that eats the trim range.
+     - major
+     - The input buffer ends in a delay cell identical to the line's, with ``line_in`` as its output.
+     - Held on the delay cell schematic: the delay bench prints ``edge_excess_ps``, the delay of a cell driven by a delay cell minus that of one driven by a 20 ps edge, at the lock voltage. It was -6.9 ps (tt), +48.9 ps (ss_hot) and -41.1 ps (ff_cold). Listed as ``dll:first_cell_edge`` until the DLL is built.

@@ -69,11 +69,11 @@ test lock-11 {a missing curve fails} -body {
 
 test lock-12 {a field that is not a number fails} -body {
     curve garbled
-} -returnCodes error -match glob -result {*does not hold three numbers}
+} -returnCodes error -match glob -result {*does not hold four numbers}
 
-test lock-13 {a line with two fields fails} -body {
+test lock-13 {a line with three fields fails} -body {
     curve short_line
-} -returnCodes error -match glob -result {*does not hold three numbers}
+} -returnCodes error -match glob -result {*does not hold four numbers}
 
 test lock-14 {one point is not a curve} -body {
     curve one_point
@@ -85,10 +85,10 @@ test lock-15 {an empty curve fails} -body {
 
 test lock-16 {the script exits 1 and prints no figure on a bad curve} -body {
     exec tclsh [file join $root benches lock_voltage.tcl] [file join $cases garbled.txt]
-} -returnCodes error -match glob -result {*does not hold three numbers*}
+} -returnCodes error -match glob -result {*does not hold four numbers*}
 
-test lock-17 {the script prints both figures} {
+test lock-17 {the script prints its three figures} {
     exec tclsh [file join $root benches lock_voltage.tcl] [file join $cases between.txt]
-} "vctrl_lock_v = 0.7833\nedge_excess_ps = 13.33"
+} "vctrl_lock_v = 0.7833\nbias_lock_v = 0.5000\nedge_excess_ps = 13.33"
 
 cleanupTests
