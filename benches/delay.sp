@@ -4,9 +4,10 @@ Delay cell against control voltage, loaded by a second cell
 vsupply vdd 0 {vdd}
 vcontrol vn 0 {vdd}
 
-* PMOS bias mirror as in the DLL, giving the PMOS starving devices twice the reference current
+* PMOS bias mirror as in the DLL. The PMOS starving devices carry four times the reference current, so that
+* vp falls close to ground as vctrl reaches VDD.
 xbias_n vp vn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1.7 W=3 m=2
-xbias_p vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 m=6
+xbias_p vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 m=3
 
 vclock clock 0 pulse(0 {vdd} 0.2n 20p 20p 3.98n 8n)
 xdrive clock in vn vp vdd 0 delay_cell

@@ -3,7 +3,7 @@ Delay cell over mismatch at the typical lock point
 
 * Control and bias of the typical corner for 500 ps, from the delay bench on the extracted cell. Both are ideal
 * sources because the DLL shares one bias mirror among all cells, so its mismatch moves every cell alike.
-.param vn_lock=0.80 vp_lock=0.50
+.param vn_lock=0.817 vp_lock=0.3845
 
 vsupply vdd 0 {vdd}
 vcontrol vn 0 {vn_lock}

@@ -96,3 +96,29 @@ proc tiles::check_ring {kind inner space width} {
                of $rule(latchup.distance) um ($kit_rule(latchup.distance))"
     }
 }
+
+proc tiles::check_mim {width length} {
+    variable rule
+    variable kit_rule
+    check_grid "MIM W" $width
+    check_grid "MIM L" $length
+    foreach {side value} [list W $width L $length] {
+        if {$value < $rule(capm.width) - 1e-9} {
+            error "MIM $side must be at least $rule(capm.width) um ($kit_rule(capm.width)), got $value"
+        }
+    }
+}
+
+# Every strip of the delay cell ends on its source at both sides, so each needs an even nf.
+proc tiles::check_delay_cell {options} {
+    foreach {key type} {ps pfet_01v8_lvt pw pfet_01v8_lvt nw nfet_01v8_lvt ns nfet_01v8_lvt} {
+        set nf [dict get $options -${key}_nf]
+        if {[catch {check_mos $type [dict get $options -${key}_l] [dict get $options -${key}_w] $nf} problem]} {
+            error "$key: $problem"
+        }
+        if {$nf % 2} {
+            error "$key: nf must be even so that the strip ends on its source, got $nf"
+        }
+    }
+    check_mim [dict get $options -cap_w] [dict get $options -cap_l]
+}

@@ -52,6 +52,46 @@ namespace eval tiles {
         nwell.ndiff_space           0.34    difftap.9
         nwell.ptap_space            0.13    difftap.11
 
+        via1.size                   0.15    via.1a
+        via1.space                  0.17    via.2
+        via1.met1_enclosure         0.055   via.4a
+        via1.met1_enclosure_end     0.085   via.5a
+        via1.met2_enclosure         0.055   m2.4
+        via1.met2_enclosure_end     0.085   m2.5
+
+        met2.width                  0.14    m2.1
+        met2.space                  0.14    m2.2
+
+        via2.size                   0.2     via2.1a
+        via2.space                  0.2     via2.2
+        via2.met2_enclosure         0.04    via2.4
+        via2.met2_enclosure_end     0.085   via2.4a
+        via2.met3_enclosure         0.065   m3.4
+        via2.met3_enclosure_end     0.065   m3.4
+
+        met3.width                  0.3     m3.1
+        met3.space                  0.3     m3.2
+        met3.area                   0.24    m3.6
+
+        via3.size                   0.2     via3.1
+        via3.space                  0.2     via3.2
+        via3.met3_enclosure         0.06    via3.4
+        via3.met3_enclosure_end     0.09    via3.5
+        via3.met4_enclosure         0.065   m4.3
+        via3.met4_enclosure_end     0.065   m4.3
+
+        met4.width                  0.3     m4.1
+        met4.space                  0.3     m4.2
+        met4.area                   0.24    m4.4a
+
+        capm.width                  1.0     capm.1
+        capm.space                  0.84    capm.2a
+        capm.plate_space            1.2     capm.2b
+        capm.met3_enclosure         0.14    capm.3
+        capm.via3_enclosure         0.14    capm.4
+        capm.via3_space             0.14    capm.5
+        capm.via2_space             0.14    capm.8
+
         strap.width                 0.29    {}
         ring.width                  0.41    {}
         ring.space                  0.27    difftap.3

@@ -7,7 +7,7 @@ namespace eval tiles {
     array set port_record {}
 }
 
-foreach part {check mos ring place} {
+foreach part {check mos ring place route mim delay_cell} {
     source [file join $tiles::home $part.tcl]
 }
 
