@@ -114,4 +114,4 @@ These cases came from a reading of the plan and the specification, with nothing 
      - The first delay cell is driven by the input buffer's sharp edge and the others by starved stages, so the line carries a systematic skew that eats the trim range.
      - major
      - The input buffer ends in a delay cell identical to the line's, with ``line_in`` as its output.
-     - Held on the delay cell schematic: the delay bench prints ``edge_excess_ps``, the delay of a cell driven by a delay cell minus that of one driven by a 20 ps edge, at the lock voltage. It was -6.9 ps (tt), +48.9 ps (ss_hot) and -41.1 ps (ff_cold). Listed as ``dll:first_cell_edge`` until the DLL is built.
+     - Held. The delay bench prints ``edge_excess_ps``, the delay of a cell driven by a delay cell minus that of one driven by a 20 ps edge, at the lock voltage. On the extracted cell it was +27.6 ps (tt), +102.5 ps (ss_hot) and -22.3 ps (ff_cold). Listed as ``dll:first_cell_edge`` until the DLL is built.

@@ -96,6 +96,19 @@ test ns_width_empty {an empty starving nfet W stops} -body {
     check -ns_w {}
 } -returnCodes error -result {ns: W must be a number in um, got ""}
 
+# STARVING AREA
+test ns_area_below {a starving nfet of 9.86 um2 stops} -body {
+    check -ns_w 2.9
+} -returnCodes error -result {ns: a starving device needs at least 10 um2 of gate, got 9.86}
+
+test ns_area_at_limit {a starving nfet of exactly 10 um2 passes} -body {
+    check -ns_w 2.5 -ns_l 2
+} -result {}
+
+test ps_area_below {a starving pfet of 9.6 um2 stops} -body {
+    check -ps_w 0.8
+} -returnCodes error -result {ps: a starving device needs at least 10 um2 of gate, got 9.6}
+
 # MIM
 test cap_width_below {a MIM W under 1.0 um stops} -body {
     check -cap_w 0.995

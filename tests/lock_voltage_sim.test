@@ -44,13 +44,15 @@ set channel [open [file join $folder .spiceinit] w]
 puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
 close $channel
 
-test lock-sim-1 {the cell delay at the interpolated lock voltage is 500 ps} -body {
+proc sweep_and_check {} {
+    global root folder
     set bench [open [file join $root benches delay.sp]]
     set text [read $bench]
     close $bench
     set control [string range $text [string first .control $text] [expr {[string first .endc $text] + 4}]]
     run_deck sweep [deck_text $root $control]
-    set lock [lock_voltage::crossing [lock_voltage::read_curve [file join $folder delay_curve.txt]]]
+    set rows [lock_voltage::read_curve [file join $folder delay_curve.txt]]
+    set lock [lock_voltage::crossing $rows]
 
     set check [format {.control
 op
@@ -58,14 +60,39 @@ let half_now = v(vdd)/2
 set half = $&half_now
 alter vcontrol dc = %.5f
 tran 5p 8.2n
+meas tran drive_delay trig v(clock) val=$half rise=1 targ v(in) val=$half rise=1
 meas tran dut_delay trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
+let drive_ps = drive_delay*1e12
 let dut_ps = dut_delay*1e12
-echo "CHECK $&dut_ps"
+let bias = v(vp)[0]
+echo "CHECK $&drive_ps $&dut_ps $&bias"
 .endc} $lock]
     set output [run_deck check [deck_text $root $check]]
-    regexp {CHECK (\S+)} $output - delay
-    expr {abs($delay - 500.0) < 3.0 ? "ok" : "delay $delay ps at $lock V"}
-} -result ok
+    if {![regexp {CHECK (\S+) (\S+) (\S+)} $output - drive dut bias]} {
+        error "the check run printed no delays"
+    }
+    return [dict create rows $rows lock $lock drive $drive dut $dut bias $bias]
+}
 
+set result [sweep_and_check]
+set rows [dict get $result rows]
+set lock [dict get $result lock]
+
+test lock-sim-1 {the cell delay at the interpolated lock voltage is 500 ps} {
+    set delay [dict get $result dut]
+    expr {abs($delay - 500.0) < 3.0 ? "ok" : "delay $delay ps at $lock V"}
+} ok
+
+test lock-sim-2 {the interpolated bias matches vp at the lock voltage} {
+    set bias [dict get $result bias]
+    set interpolated [lock_voltage::delay_at $rows $lock 3]
+    expr {abs($bias - $interpolated) < 0.005 ? "ok" : "vp $bias V, interpolated $interpolated V"}
+} ok
+
+test lock-sim-3 {the interpolated edge excess matches the two delays at the lock voltage} {
+    set simulated [expr {[dict get $result dut] - [dict get $result drive]}]
+    set interpolated [expr {[lock_voltage::delay_at $rows $lock 2] - [lock_voltage::delay_at $rows $lock 1]}]
+    expr {abs($simulated - $interpolated) < 3.0 ? "ok" : "excess $simulated ps, interpolated $interpolated ps"}
+} ok
 
 cleanupTests

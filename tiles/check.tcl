@@ -120,5 +120,14 @@ proc tiles::check_delay_cell {options} {
             error "$key: nf must be even so that the strip ends on its source, got $nf"
         }
     }
+
+    # Below this area the delay spread over mismatch grows past the line's matching budget.
+    variable rule
+    foreach key {ps ns} {
+        set area [expr {[dict get $options -${key}_l] * [dict get $options -${key}_w] * [dict get $options -${key}_nf]}]
+        if {$area < $rule(starving.area_min) - 1e-9} {
+            error [format "%s: a starving device needs at least %g um2 of gate, got %g" $key $rule(starving.area_min) $area]
+        }
+    }
     check_mim [dict get $options -cap_w] [dict get $options -cap_l]
 }
