@@ -41,6 +41,20 @@ Figures from `signoff run signoff/tiles.toml` on the committed sizing (attempt 2
 | edge_excess (ps) | +27.6 | +102.5 | -22.3 | |
 | delay sigma/mean, 40 samples | 0.86 % | | | at most 1 % |
 
+Delay against control voltage from the same run (ps):
+
+| vctrl (V) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0.70 | 768.8 | 857.5 | 672.7 |
+| 0.75 | 617.2 | 722.7 | 513.3 |
+| 0.80 | 522.8 | 635.9 | 419.3 |
+| 0.85 | 462.0 | 578.2 | 360.5 |
+| 0.90 | 421.8 | 538.5 | 322.7 |
+| 0.95 | 394.3 | 509.8 | 297.7 |
+| 1.00 | 374.3 | 488.2 | 280.4 |
+| 1.10 | 346.9 | 457.0 | 257.6 |
+| 1.20 | 328.6 | 435.3 | 243.1 |
+
 The mismatch bench holds `vn` at 0.817 V and `vp` at 0.3845 V, the tt lock point above. Both are ideal sources, because a shared mirror moves every cell of the line alike. The extracted netlist holds 54 devices, which LVS merges to 18 after dropping the dummies that are shorted on one net.
 
 `edge_excess` is the delay of a cell driven by a delay cell minus that of a cell driven by a 20 ps edge, at the lock voltage. It matters for the first cell of the DLL line.
