@@ -1,5 +1,5 @@
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = nrow prow delay_cell
+CELLS = nrow prow delay_cell line_bias
 LIBRARY = $(wildcard tiles/*.tcl)
 
 .PHONY: all test tcl-tests signoff clean

@@ -1,22 +1,29 @@
-Delay cell against control voltage, loaded by a second cell
+Delay cell against control voltage through the line bias, with the line's load on vn
 .param vdd=1.2
 
 vsupply vdd 0 {vdd}
-vcontrol vn 0 {vdd}
+vbias bias_vdd 0 {vdd}
+vcontrol vctrl 0 {vdd}
+xbias vctrl vn bias_vdd 0 line_bias
 
-* PMOS bias mirror as in the DLL. The PMOS starving devices carry four times the reference current, so that
-* vp falls close to ground as vctrl reaches VDD.
-xbias_n vp vn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1.7 W=3 m=2
-xbias_p vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 m=3
-
+* The cell under test is driven and loaded by delay cells. Seven idle cells bring the gate load on vn
+* to the ten cells of the line.
 vclock clock 0 pulse(0 {vdd} 0.2n 20p 20p 3.98n 8n)
-xdrive clock in vn vp vdd 0 delay_cell
-xdut in out vn vp vdd 0 delay_cell
-xload out tail vn vp vdd 0 delay_cell
+xdrive clock in vn vdd 0 delay_cell
+xdut in out vn vdd 0 delay_cell
+xload out tail vn vdd 0 delay_cell
+xidle1 0 idle1 vn vdd 0 delay_cell
+xidle2 0 idle2 vn vdd 0 delay_cell
+xidle3 0 idle3 vn vdd 0 delay_cell
+xidle4 0 idle4 vn vdd 0 delay_cell
+xidle5 0 idle5 vn vdd 0 delay_cell
+xidle6 0 idle6 vn vdd 0 delay_cell
+xidle7 0 idle7 vn vdd 0 delay_cell
 
 .control
 set curve = delay_curve.txt
-shell rm -f $curve
+set bias_curve = bias_curve.txt
+shell rm -f $curve $bias_curve
 
 * Vectors belong to one plot, so the supply and threshold are kept as variables.
 op
@@ -26,27 +33,36 @@ set supply = $&supply_now
 set half = $&half_now
 
 * SWEEP
-* The sweep starts at 0.65 V because below it a cell at ss_hot no longer passes a 4 ns pulse.
-foreach control 0.650 0.675 0.700 0.725 0.750 0.775 0.800 0.825 0.850 0.875 0.900 0.925 0.950 0.975 1.000 1.025 1.050 1.075 1.100 1.125 1.150 1.175
-  alter vcontrol dc = $control
-  tran 5p 8.2n
-  meas tran drive_delay trig v(clock) val=$half rise=1 targ v(in) val=$half rise=1
-  meas tran dut_delay trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
-  let drive_ps = drive_delay*1e12
-  let dut_ps = dut_delay*1e12
-  let bias = v(vp)[0]
-  echo "$control $&drive_ps $&dut_ps $&bias" >> $curve
+* The list runs past the highest supply; points at or above the supply are left to the last run. The
+* edges of the slowest point cross within the 4 ns window at every corner.
+foreach control 0.700 0.725 0.750 0.775 0.800 0.825 0.850 0.875 0.900 0.925 0.950 0.975 1.000 1.025 1.050 1.075 1.100 1.125 1.150 1.175 1.200 1.225 1.250 1.275 1.300
+  if $control < $supply - 0.001
+    alter vcontrol dc = $control
+    tran 10p 4n
+    meas tran drive_delay trig v(clock) val=$half rise=1 targ v(in) val=$half rise=1
+    meas tran dut_delay trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
+    let drive_ps = drive_delay*1e12
+    let dut_ps = dut_delay*1e12
+    let bias = v(vn)[0]
+    let bias_ua = -i(vbias)[0]*1e6
+    let mirror = v(xbias.g1)[0]
+    echo "$control $&drive_ps $&dut_ps $&bias $&bias_ua" >> $curve
+    echo "$control $&bias $&mirror $&bias_ua" >> $bias_curve
+  end
 end
 
 * CONTROL AT THE SUPPLY
 alter vcontrol dc = $supply
-tran 5p 8.2n
+tran 10p 4n
 meas tran fast_drive_delay trig v(clock) val=$half rise=1 targ v(in) val=$half rise=1
 meas tran fast_delay trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
 let fast_drive_ps = fast_drive_delay*1e12
 let fast_ps = fast_delay*1e12
 echo "fast_ps = $&fast_ps"
-let bias = v(vp)[0]
-echo "$supply $&fast_drive_ps $&fast_ps $&bias" >> $curve
+let bias = v(vn)[0]
+let bias_ua = -i(vbias)[0]*1e6
+let mirror = v(xbias.g1)[0]
+echo "$supply $&fast_drive_ps $&fast_ps $&bias $&bias_ua" >> $curve
+echo "$supply $&bias $&mirror $&bias_ua" >> $bias_curve
 .endc
 .end

@@ -1,9 +1,11 @@
 namespace eval lock_voltage {
     variable target_ps 500.0
+    variable columns 5
 }
 
-# Rows of {control drive_ps dut_ps bias_v}, sorted by control voltage.
+# Rows of {control drive_ps dut_ps vn_v bias_ua}, sorted by control voltage.
 proc lock_voltage::read_curve {path} {
+    variable columns
     if {![file readable $path]} {
         error "no delay curve at $path"
     }
@@ -15,12 +17,12 @@ proc lock_voltage::read_curve {path} {
     set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     foreach line [split [string trim $text] \n] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4} {
-            error "delay curve line \"$line\" does not hold four numbers"
+        if {[llength $fields] != $columns} {
+            error "delay curve line \"$line\" does not hold $columns numbers"
         }
         foreach field $fields {
             if {![regexp $number $field]} {
-                error "delay curve line \"$line\" does not hold four numbers"
+                error "delay curve line \"$line\" does not hold $columns numbers"
             }
         }
         lappend rows $fields
@@ -31,9 +33,9 @@ proc lock_voltage::read_curve {path} {
     return [lsort -real -index 0 $rows]
 }
 
-# The control voltage where the delay of column 2 (the cell under test) falls through the target.
-# A curve that crosses more than once is not monotonic and gives no answer.
-proc lock_voltage::crossing {rows {column 2}} {
+# The segment where the delay of column 2 (the cell under test) falls through the target, as
+# {index control}. A curve that rises anywhere is not monotonic and gives no answer.
+proc lock_voltage::segment {rows {column 2}} {
     variable target_ps
     set found {}
     for {set i 1} {$i < [llength $rows]} {incr i} {
@@ -49,16 +51,30 @@ proc lock_voltage::crossing {rows {column 2}} {
         if {$d2 > $d1} {
             error "delay rises from $d1 ps at $v1 V to $d2 ps at $v2 V"
         }
-        if {$d1 >= $target_ps && $d2 < $target_ps} {
-            lappend found [expr {$v1 + ($v2 - $v1) * ($d1 - $target_ps) / ($d1 - $d2)}]
+        if {$d1 >= $target_ps && $d2 < $target_ps && $found eq ""} {
+            set found [list $i [expr {$v1 + ($v2 - $v1) * ($d1 - $target_ps) / ($d1 - $d2)}]]
         }
     }
-    if {[llength $found] == 0} {
-        lassign [lindex $rows 0] v1 - -
-        lassign [lindex $rows end] v2 - -
+    if {$found eq ""} {
+        set v1 [lindex $rows 0 0]
+        set v2 [lindex $rows end 0]
         error "delay never passes $target_ps ps between $v1 and $v2 V"
     }
-    return [lindex $found 0]
+    return $found
+}
+
+proc lock_voltage::crossing {rows {column 2}} {
+    return [lindex [segment $rows $column] 1]
+}
+
+# Fall of the delay per mV of control voltage over the segment that holds the lock point.
+proc lock_voltage::slope {rows {column 2}} {
+    set i [lindex [segment $rows $column] 0]
+    lassign [lindex $rows [expr {$i - 1}]] v1
+    lassign [lindex $rows $i] v2
+    set d1 [lindex $rows [expr {$i - 1}] $column]
+    set d2 [lindex $rows $i $column]
+    return [expr {($d1 - $d2) / (($v2 - $v1) * 1000.0)}]
 }
 
 # A column at a control voltage inside the curve, by linear interpolation.
@@ -80,7 +96,9 @@ proc lock_voltage::report {path} {
     set lock [crossing $rows]
     set excess [expr {[delay_at $rows $lock 2] - [delay_at $rows $lock 1]}]
     puts [format "vctrl_lock_v = %.4f" $lock]
-    puts [format "bias_lock_v = %.4f" [delay_at $rows $lock 3]]
+    puts [format "vn_lock_v = %.4f" [delay_at $rows $lock 3]]
+    puts [format "bias_lock_ua = %.2f" [delay_at $rows $lock 4]]
+    puts [format "slope_ps_mv = %.3f" [slope $rows]]
     puts [format "edge_excess_ps = %.2f" $excess]
 }
 

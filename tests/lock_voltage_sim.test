@@ -4,8 +4,9 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lock_voltage.tcl]
 
-# The lock voltage from the sweep is checked against a second simulation run at that voltage, on the
-# schematic at tt. The sweep interpolates over 25 mV, which leaves under 2 ps of error on this curve.
+# The figures that the post step derives from the sweep are checked against second simulations at the
+# lock voltage and 10 mV either side of it, on the schematic at tt. The sweep interpolates over 25 mV,
+# which leaves under 2 ps of error on this curve.
 set folder [file join $root build tests lock_voltage_sim]
 file delete -force $folder
 file mkdir $folder
@@ -20,6 +21,7 @@ proc deck_text {root control_block} {
     return "[lindex $lines 0]
 .lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include [file join $root cells delay_cell.spice]
+.include [file join $root cells line_bias.spice]
 $body
 $control_block
 .end
@@ -44,6 +46,27 @@ set channel [open [file join $folder .spiceinit] w]
 puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
 close $channel
 
+proc check_point {name control} {
+    set check [format {.control
+op
+let half_now = v(vdd)/2
+set half = $&half_now
+alter vcontrol dc = %.5f
+tran 10p 4n
+meas tran drive_delay trig v(clock) val=$half rise=1 targ v(in) val=$half rise=1
+meas tran dut_delay trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
+let drive_ps = drive_delay*1e12
+let dut_ps = dut_delay*1e12
+let bias = v(vn)[0]
+echo "CHECK $&drive_ps $&dut_ps $&bias"
+.endc} $control]
+    set output [run_deck $name [deck_text $::root $check]]
+    if {![regexp {CHECK (\S+) (\S+) (\S+)} $output - drive dut bias]} {
+        error "the check run $name printed no delays"
+    }
+    return [list $drive $dut $bias]
+}
+
 proc sweep_and_check {} {
     global root folder
     set bench [open [file join $root benches delay.sp]]
@@ -53,46 +76,36 @@ proc sweep_and_check {} {
     run_deck sweep [deck_text $root $control]
     set rows [lock_voltage::read_curve [file join $folder delay_curve.txt]]
     set lock [lock_voltage::crossing $rows]
-
-    set check [format {.control
-op
-let half_now = v(vdd)/2
-set half = $&half_now
-alter vcontrol dc = %.5f
-tran 5p 8.2n
-meas tran drive_delay trig v(clock) val=$half rise=1 targ v(in) val=$half rise=1
-meas tran dut_delay trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
-let drive_ps = drive_delay*1e12
-let dut_ps = dut_delay*1e12
-let bias = v(vp)[0]
-echo "CHECK $&drive_ps $&dut_ps $&bias"
-.endc} $lock]
-    set output [run_deck check [deck_text $root $check]]
-    if {![regexp {CHECK (\S+) (\S+) (\S+)} $output - drive dut bias]} {
-        error "the check run printed no delays"
-    }
-    return [dict create rows $rows lock $lock drive $drive dut $dut bias $bias]
+    return [dict create rows $rows lock $lock \
+        at [check_point at_lock $lock] \
+        below [check_point below_lock [expr {$lock - 0.01}]] \
+        above [check_point above_lock [expr {$lock + 0.01}]]]
 }
 
 set result [sweep_and_check]
 set rows [dict get $result rows]
 set lock [dict get $result lock]
+lassign [dict get $result at] drive dut bias
 
 test lock-sim-1 {the cell delay at the interpolated lock voltage is 500 ps} {
-    set delay [dict get $result dut]
-    expr {abs($delay - 500.0) < 3.0 ? "ok" : "delay $delay ps at $lock V"}
+    expr {abs($dut - 500.0) < 3.0 ? "ok" : "delay $dut ps at $lock V"}
 } ok
 
-test lock-sim-2 {the interpolated bias matches vp at the lock voltage} {
-    set bias [dict get $result bias]
+test lock-sim-2 {the interpolated vn matches vn at the lock voltage} {
     set interpolated [lock_voltage::delay_at $rows $lock 3]
-    expr {abs($bias - $interpolated) < 0.005 ? "ok" : "vp $bias V, interpolated $interpolated V"}
+    expr {abs($bias - $interpolated) < 0.005 ? "ok" : "vn $bias V, interpolated $interpolated V"}
 } ok
 
 test lock-sim-3 {the interpolated edge excess matches the two delays at the lock voltage} {
-    set simulated [expr {[dict get $result dut] - [dict get $result drive]}]
     set interpolated [expr {[lock_voltage::delay_at $rows $lock 2] - [lock_voltage::delay_at $rows $lock 1]}]
+    set simulated [expr {$dut - $drive}]
     expr {abs($simulated - $interpolated) < 3.0 ? "ok" : "excess $simulated ps, interpolated $interpolated ps"}
+} ok
+
+test lock-sim-4 {the slope at lock matches two runs 10 mV either side, in size and sense} {
+    set simulated [expr {([lindex [dict get $result below] 1] - [lindex [dict get $result above] 1]) / 20.0}]
+    set interpolated [lock_voltage::slope $rows]
+    expr {$simulated > 0 && abs($interpolated / $simulated - 1) < 0.2 ? "ok" : "slope $interpolated ps/mV, simulated $simulated ps/mV"}
 } ok
 
 cleanupTests

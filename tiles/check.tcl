@@ -4,6 +4,11 @@ if {![info exists ::tiles::rule(grid)]} {
 
 namespace eval tiles {}
 
+# Computed rule values to the nanometre, so that 2 * 0.12 + 0.17 prints as 0.41.
+proc tiles::decimal {value} {
+    return [string trimright [string trimright [format %.3f $value] 0] .]
+}
+
 # Plain decimals only: Tcl 8.6 would also read hex and binary, and read 010 as octal.
 proc tiles::check_number {name value} {
     if {![regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
@@ -20,6 +25,22 @@ proc tiles::check_grid {name value} {
     set whole [expr {round($scaled)}]
     if {abs($scaled - $whole) > 1e-6 || $whole % $step != 0} {
         error "$name of $value um is off the $step nm grid"
+    }
+}
+
+# Open holds the cells whose drawing is under way, outermost first, ending with the one being edited.
+proc tiles::check_cell {name open} {
+    if {$name eq ""} {
+        error "cell name must not be empty"
+    }
+    if {[regexp {\s} $name]} {
+        error "cell name \"$name\" must not contain whitespace"
+    }
+    if {$name eq [lindex $open end]} {
+        error "cell \"$name\" is the cell being edited and cannot be drawn into itself"
+    }
+    if {$name in $open} {
+        error "cell \"$name\" is still being drawn ([join $open { > }]) and cannot be drawn into itself"
     }
 }
 
@@ -87,7 +108,7 @@ proc tiles::check_ring {kind inner space width} {
     }
     set least [expr {2 * $rule(licon.tap_enclosure_end) + $rule(licon.size)}]
     if {$width < $least - 1e-9} {
-        error "ring width must be at least $least um ($kit_rule(licon.tap_enclosure_end)), got $width"
+        error "ring width must be at least [decimal $least] um ($kit_rule(licon.tap_enclosure_end)), got $width"
     }
     lassign $inner x1 y1 x2 y2
     set reach [expr {min($x2 - $x1, $y2 - $y1) / 2.0 + $space}]
@@ -109,25 +130,45 @@ proc tiles::check_mim {width length} {
     }
 }
 
-# Every strip of the delay cell ends on its source at both sides, so each needs an even nf.
+# The limits below the device rules come from the drawing: where the starving gate contacts sit
+# beside the switch gate bars, where the two pfet switch strips sit, and where the load capacitor
+# meets its vss column. All are in nm to avoid binary rounding at the limits.
 proc tiles::check_delay_cell {options} {
-    foreach {key type} {ps pfet_01v8_lvt pw pfet_01v8_lvt nw nfet_01v8_lvt ns nfet_01v8_lvt} {
-        set nf [dict get $options -${key}_nf]
-        if {[catch {check_mos $type [dict get $options -${key}_l] [dict get $options -${key}_w] $nf} problem]} {
-            error "$key: $problem"
-        }
-        if {$nf % 2} {
-            error "$key: nf must be even so that the strip ends on its source, got $nf"
-        }
-    }
-
-    # Below this area the delay spread over mismatch grows past the line's matching budget.
     variable rule
-    foreach key {ps ns} {
-        set area [expr {[dict get $options -${key}_l] * [dict get $options -${key}_w] * [dict get $options -${key}_nf]}]
-        if {$area < $rule(starving.area_min) - 1e-9} {
-            error [format "%s: a starving device needs at least %g um2 of gate, got %g" $key $rule(starving.area_min) $area]
+    foreach {key type w l} {pw pfet_01v8_lvt -pw_w -pw_l nw nfet_01v8_lvt -n_w -nw_l ns nfet_01v8_lvt -n_w -ns_l} {
+        if {[catch {check_mos $type [dict get $options $l] [dict get $options $w] 1} problem]} {
+            error "$key: $problem"
         }
     }
     check_mim [dict get $options -cap_w] [dict get $options -cap_l]
+    foreach key {pw_l n_w nw_l ns_l cap_w cap_l} {
+        set $key [expr {round([dict get $options -$key] * 1000)}]
+    }
+
+    # Below this area the delay spread over mismatch grows past the line's matching budget.
+    set area [expr {2 * $n_w * $ns_l / 1e6}]
+    if {$area < $rule(starving.area_min) - 1e-9} {
+        error [format "ns: a starving device needs at least %s um2 of gate over its two fingers, got %s" \
+            [decimal $rule(starving.area_min)] [decimal $area]]
+    }
+
+    set least [expr {max(380, 755 - $nw_l)}]
+    if {$ns_l < $least} {
+        error "ns: L of [decimal [expr {$ns_l / 1000.0}]] um leaves no room for the starving gate contact beside the switch gate bar,\
+               at least [decimal [expr {$least / 1000.0}]] um is needed with this nw L"
+    }
+    set least [expr {2 * $pw_l + 330 - $nw_l}]
+    if {$ns_l < $least} {
+        error "ns: L of [decimal [expr {$ns_l / 1000.0}]] um puts the pfet switch strips of the two stages too close,\
+               at least [decimal [expr {$least / 1000.0}]] um is needed with this pw L"
+    }
+    if {$cap_l > $n_w} {
+        error "cap: L of [decimal [expr {$cap_l / 1000.0}]] um reaches past the nfet strip to the starving gate contacts,\
+               at most [decimal [expr {$n_w / 1000.0}]] um fits this n_w"
+    }
+    set most [expr {2 * $ns_l + $nw_l - 830}]
+    if {$cap_w > $most} {
+        error "cap: W of [decimal [expr {$cap_w / 1000.0}]] um reaches past the left end of the cell,\
+               at most [decimal [expr {$most / 1000.0}]] um fits this ns L"
+    }
 }

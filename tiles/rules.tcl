@@ -87,11 +87,17 @@ namespace eval tiles {
 
         capm.width                  1.0     capm.1
         capm.space                  0.84    capm.2a
-        capm.plate_space            1.2     capm.2b
+        capm.met3_space             1.34    capm.11
         capm.met3_enclosure         0.14    capm.3
         capm.via3_enclosure         0.14    capm.4
         capm.via3_space             0.14    capm.5
         capm.via2_space             0.14    capm.8
+
+        res.width                   0.35    poly.1a
+        res.length_min              0.51    {}
+        res.length_extracted        0.16    {}
+        res.head                    2.16    {}
+        res.space                   0.8     {}
 
         strap.width                 0.29    {}
         ring.width                  0.41    {}

@@ -1,13 +1,15 @@
 namespace eval tiles {
     variable home [file dirname [file normalize [info script]]]
     variable current {}
+    variable callers {}
+    variable created {}
     variable extent
     variable port_record
     array set extent {}
     array set port_record {}
 }
 
-foreach part {check mos ring place route mim delay_cell} {
+foreach part {check mos strip resistor ring place route mim delay_cell line_bias} {
     source [file join $tiles::home $part.tcl]
 }
 
@@ -51,9 +53,28 @@ proc tiles::port_um {layer box} {
 
 # CELLS
 
+# Cells whose drawing is under way, outermost first, ending with the current cell.
+proc tiles::open_cells {} {
+    variable callers
+    variable current
+    set open {}
+    foreach cell [concat $callers [list $current]] {
+        if {$cell ne "" && $cell ne [lindex $open end]} {
+            lappend open $cell
+        }
+    }
+    return $open
+}
+
 proc tiles::new_cell {name} {
     variable current
     variable extent
+    variable callers
+    variable created
+    check_cell $name [open_cells]
+    if {[llength $callers] && $name ni $created} {
+        lappend created $name
+    }
     load $name
     select clear
     box values -1000000 -1000000 1000000 1000000
@@ -65,13 +86,63 @@ proc tiles::new_cell {name} {
     return $name
 }
 
-# Builders call this to put back the cell that the caller was editing.
+# Puts back the cell that a builder's caller was editing.
 proc tiles::resume_cell {name} {
     variable current
     if {$name ne ""} {
         load $name
     }
     set current $name
+}
+
+# Magic keeps a cell that another cell still uses, so each round deletes the cells that nothing uses.
+proc tiles::delete_cells {cells} {
+    variable extent
+    variable port_record
+    while {[llength $cells]} {
+        set used {}
+        foreach cell $cells {
+            if {[llength [cellname list parents $cell]]} {
+                lappend used $cell
+            } else {
+                cellname delete $cell -noprompt
+                unset -nocomplain extent($cell) port_record($cell)
+            }
+        }
+        if {[llength $used] == [llength $cells]} {
+            return
+        }
+        set cells $used
+    }
+}
+
+# Builders run their body through this. On an error it deletes the cells that new_cell opened since
+# the start and raises the same error again.
+proc tiles::build {name body} {
+    variable current
+    variable callers
+    variable created
+
+    check_cell $name [open_cells]
+    set caller $current
+    set mark [llength $created]
+    lappend callers $caller
+    set code [catch {uplevel 1 $body} result options]
+    set callers [lrange $callers 0 end-1]
+
+    if {$code == 1} {
+        delete_cells [lrange $created $mark end]
+        set created [lrange $created 0 [expr {$mark - 1}]]
+    } elseif {![llength $callers]} {
+        set created {}
+    }
+    resume_cell $caller
+
+    # A return in the body returns from the builder.
+    if {$code == 2} {
+        dict incr options -level
+    }
+    return -options $options $result
 }
 
 proc tiles::grow_extent {box} {

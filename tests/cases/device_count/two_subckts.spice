@@ -1,0 +1,6 @@
+.subckt one a b
+X0 a b b b sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+.ends
+.subckt two a b
+X0 a b b b sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+.ends
