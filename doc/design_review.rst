@@ -114,4 +114,64 @@ These cases came from a reading of the plan and the specification, with nothing 
      - The first delay cell is driven by the input buffer's sharp edge and the others by starved stages, so the line carries a systematic skew that eats the trim range.
      - major
      - The input buffer ends in a delay cell identical to the line's, with ``line_in`` as its output.
-     - Held. The delay bench prints ``edge_excess_ps``, the delay of a cell driven by a delay cell minus that of one driven by a 20 ps edge, at the lock voltage. On the extracted cell it was +27.6 ps (tt), +102.5 ps (ss_hot) and -22.3 ps (ff_cold). Listed as ``dll:first_cell_edge`` until the DLL is built.
+     - Held. The delay bench prints ``edge_excess_ps``, the delay of a cell driven by a delay cell minus that of one driven by a 20 ps edge, at the lock voltage. On the first extracted cell it was +27.6 ps (tt), +102.5 ps (ss_hot) and -22.3 ps (ff_cold); on the redrawn cell it is -36.6 ps (tt), -5.7 ps (ss_hot) and -60.5 ps (ff_cold). Listed as ``dll:first_cell_edge`` until the DLL is built.
+
+Review after the first cells were drawn
+---------------------------------------
+
+The first drawn delay cell was measured and the plan was changed where the measurement disagreed with it. The cases M1 to V5 come from that review; J1 and N1 to N3 came up while the delay cell was redrawn and the line bias was designed. No limit was changed. Figures named as met come from ``signoff run signoff/tiles.toml`` on the cells as now drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With its control at VDD the first extracted cell delayed 527.2 ps at ss_hot with a 1.1 V supply, so a line of eight never reached 4 ns where the coverage row is judged.
+     - critical
+     - ``line_bias`` turns ``vctrl`` into ``vn``, the cell is sized for reach on its extracted netlist, and timing cells are signed off with wire resistance.
+     - Row ``delay_fast_low_supply``: 425.9 ps against at most 450 ps.
+   * - M2
+     - The first cell extracted to 54 devices, so ten cells alone exceeded the block's budget of about 420.
+     - major
+     - One stacked NMOS strip, two PMOS switch strips, dummies only at strip ends on the rails.
+     - Row ``delay_devices``: 20 against at most 24.
+   * - V3
+     - The bias adds a pole inside the DLL loop; with a slow bias diode the line settles past the lock window.
+     - major
+     - The line's bias is held to 60 ns of settling with the line's ten cells on ``vn``; the trimmed stages will take a second copy of the bias, outside the loop.
+     - Row ``bias_settle``: 38.1, 45.6 and 31.0 ns at tt, ss_hot and ff_cold.
+   * - V4
+     - A mismatch bench that samples the bias as well counts its common error as cell error, which the loop removes.
+     - major
+     - The bench measures two cells on one bias, each sample near its own lock, and judges the difference scaled to one cell.
+     - Row ``delay_sigma``: 0.68 % against at most 1 %.
+   * - V5
+     - The CI budget left out rc extraction and the extra nodes it adds to every simulation.
+     - major
+     - Each rc cell's extraction time and cost per time step are reported (1.0 s and about 0.7 ms per step for the delay cell, 1.5 s for the line bias); the budget is set again when the DLL is drawn.
+     - The CI log's wall time of each step.
+   * - J1
+     - On the first cell the extracted dummy whose terminals all sat on a starved node was given that node's whole diffusion again, so the signed-off delay was slightly optimistic.
+     - minor
+     - In the redrawn cell every dummy sits at a strip end with gate and both sides on ``vdd`` or ``vss``, so any double count falls on a rail.
+     - Read in the extracted netlist of the sign-off run: every dummy has all four terminals on one rail.
+   * - N1
+     - PMOS starving devices cannot meet matching, headroom and bias load together: the kit gives pfet_01v8_lvt twice the threshold mismatch of nfet_01v8_lvt, a weak-inversion 2 x 20/0.35 um device gave 2.1 % delay sigma on the schematic, and devices large enough to match put about 13 pF on ``vp``.
+     - major
+     - Only the NMOS side of each stage is starved, and the PMOS switches are sized for the trip point they then set.
+     - Rows ``delay_sigma`` and ``bias_settle``.
+   * - N2
+     - Sized on the schematic with 4 fF of wiring, the cell was 27 % slower once extracted with wire resistance, and full drive missed 400 ps at ss_hot.
+     - major
+     - The starving devices were sized on extracted layouts, with shorter starving fingers and the bias scaled to the extracted load.
+     - Row ``delay_fast``: 346.8 ps at ss_hot against at most 400 ps.
+   * - N3
+     - At 1.1 V the PMOS mirror of the bias runs out of headroom near the top, so a plain output diode left ``vn`` at about 0.89 V with ``vctrl`` at the supply, too low for 450 ps at ss_hot.
+     - major
+     - A poly resistor under the output diode's source makes ``vn`` rise faster with current, reaching 0.94 V at 1.1 V.
+     - Row ``delay_fast_low_supply``.

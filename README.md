@@ -10,7 +10,10 @@ The first release assembles from these primitives an 8-phase 250 MHz DLL with a 
 |---|---|---|---|
 | nrow | layout/nrow.tcl | cells/nrow.spice | nfet_01v8_lvt row with dummies in a p+ ring |
 | prow | layout/prow.tcl | cells/prow.spice | pfet_01v8_lvt row with dummies in an n-well with an n+ ring |
-| delay_cell | layout/delay_cell.tcl | cells/delay_cell.spice | two current-starved inverters with MIM loads |
+| delay_cell | layout/delay_cell.tcl | cells/delay_cell.spice | two inverters starved on the NMOS side, with MIM loads |
+| line_bias | layout/line_bias.tcl | cells/line_bias.spice | turns the DLL's control voltage into the starving bias vn |
+
+Datasheets are in doc/delay_cell.md and doc/line_bias.md.
 
 ## Use
 
@@ -20,3 +23,23 @@ On a fresh machine, from the repository root:
     make test     # runs the Tcl tests, builds every cell and runs signoff on every configuration
 
 The project needs magic, netgen, ngspice, klayout, tclsh with tcllib, and the sky130A kit under `$PDK_ROOT`. Sign-off is the command `signoff`, which is installed and tested on the machine and configured here in `signoff/*.toml`. Only its last line `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
+
+## Drawing with the library
+
+From your own Magic Tcl script, with the kit's magicrc loaded:
+
+    lappend auto_path /path/to/ondie-phase-tiles/tiles
+    package require tiles
+
+Every size is in um on the 5 nm grid. Each proc draws its own Magic cell, returns a dict of its port boxes, and refuses a bad value with a message before it draws anything. A refused call leaves no cell behind. Only `tiles::delay_cell` and `tiles::line_bias` draw their own guard rings; around the others, call `tiles::guard_ring`.
+
+| Proc | Draws | Options and ranges |
+|---|---|---|
+| `tiles::mos NAME TYPE L W NF ?-dummies 0/1?` | one strip of NF fingers with shared source and drain, a dummy at each end, gate bar and straps | TYPE nfet_01v8_lvt (L at least 0.15) or pfet_01v8_lvt (L at least 0.35), W at least 0.42 per finger, NF at least 1 |
+| `tiles::strip NAME TYPE W SEQUENCE` | one strip of mixed gates: SEQUENCE runs column, gate, column, ..., column; a column is a net or `-` for an uncontacted gap, a gate is `{net L}` | as for `tiles::mos`; gate heads are left to the caller |
+| `tiles::guard_ring NAME p/n INNER ?-space S? ?-width W?` | a closed p+ ring for VSS, or an n+ ring in an n-well for VDD, around the box INNER | S at least 0.27, W at least 0.41, no point of INNER more than 15 um from the ring |
+| `tiles::mim NAME W L ?-contact area/right?` | a cap_mim_m3_1 with its plates on met3 and met4 | W and L at least 1.0 |
+| `tiles::poly_resistor NAME L` | an upright res_high_po_0p35 with a contacted head at each end | L at least 0.51 (the L that Magic extracts) |
+| `tiles::delay_cell NAME ?options?` | the delay cell with its rings | `-pw_w 10 -pw_l 0.35 -n_w 8 -nw_l 0.15 -ns_l 1 -cap_w 1 -cap_l 1`; two starving fingers of at least 10 um2, ns_l at least 0.38, ns_l + nw_l at least 0.755 and at least 2 pw_l + 0.33, cap_l at most n_w, cap_w at most 2 ns_l + nw_l - 0.83 |
+| `tiles::line_bias NAME ?options?` | the line bias with its rings | `-in_w 0.63 -in_l 2 -warm_w 4.2 -warm_l 1 -mirror_w 28 -mirror_l 0.5 -mirror_ratio 2 -out_w 2.8 -out_l 1 -res_l 2.7`; mirror ratio a whole number from 1 to 8 |
+| `tiles::new_cell NAME`, `tiles::place INSTANCE CELL X Y ?ORIENT?`, `tiles::label PORT NET`, `tiles::write CELL GDS_FOLDER MAG_FOLDER` | assembly: open a cell, place a drawn cell (N, S, E, W, FN, FS), label a port box, write GDS and .mag | a name must be non-empty, hold no whitespace, and not be a cell that is still being drawn |
