@@ -58,13 +58,14 @@ meas tran dut_delay trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
 let drive_ps = drive_delay*1e12
 let dut_ps = dut_delay*1e12
 let bias = v(vn)[0]
-echo "CHECK $&drive_ps $&dut_ps $&bias"
+let bias_ua = -i(vbias)[0]*1e6
+echo "CHECK $&drive_ps $&dut_ps $&bias $&bias_ua"
 .endc} $control]
     set output [run_deck $name [deck_text $::root $check]]
-    if {![regexp {CHECK (\S+) (\S+) (\S+)} $output - drive dut bias]} {
+    if {![regexp {CHECK (\S+) (\S+) (\S+) (\S+)} $output - drive dut bias current]} {
         error "the check run $name printed no delays"
     }
-    return [list $drive $dut $bias]
+    return [list $drive $dut $bias $current]
 }
 
 proc sweep_and_check {} {
@@ -85,7 +86,7 @@ proc sweep_and_check {} {
 set result [sweep_and_check]
 set rows [dict get $result rows]
 set lock [dict get $result lock]
-lassign [dict get $result at] drive dut bias
+lassign [dict get $result at] drive dut bias current
 
 test lock-sim-1 {the cell delay at the interpolated lock voltage is 500 ps} {
     expr {abs($dut - 500.0) < 3.0 ? "ok" : "delay $dut ps at $lock V"}
@@ -100,6 +101,11 @@ test lock-sim-3 {the interpolated edge excess matches the two delays at the lock
     set interpolated [expr {[lock_voltage::delay_at $rows $lock 2] - [lock_voltage::delay_at $rows $lock 1]}]
     set simulated [expr {$dut - $drive}]
     expr {abs($simulated - $interpolated) < 3.0 ? "ok" : "excess $simulated ps, interpolated $interpolated ps"}
+} ok
+
+test lock-sim-5 {the interpolated bias current matches the current at the lock voltage} {
+    set interpolated [lock_voltage::delay_at $rows $lock 4]
+    expr {abs($current / $interpolated - 1) < 0.03 ? "ok" : "bias $current uA, interpolated $interpolated uA"}
 } ok
 
 test lock-sim-4 {the slope at lock matches two runs 10 mV either side, in size and sense} {

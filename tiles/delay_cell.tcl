@@ -140,7 +140,6 @@ proc tiles::delay_cell {name args} {
         set ring_p [place ring_p ${name}_ring_p 0 0]
         set ring_n [place ring_n ${name}_ring_n 0 0]
         lassign [box_nm [extent]] cell_x1 - cell_x2 -
-        set p_ring_inner_top [lindex [box_nm [lrange [dict get $ring_p top] 1 end]] 1]
         set vss_inner [lindex [box_nm [lrange [dict get $ring_p bottom] 1 end]] 3]
         set vdd_inner [lindex [box_nm [lrange [dict get $ring_n top] 1 end]] 1]
         set vdd_bottom_inner [lindex [box_nm [lrange [dict get $ring_n bottom] 1 end]] 3]
@@ -274,26 +273,17 @@ proc tiles::delay_cell {name args} {
         # in, the stage-1 drain to the stage-2 gate, and out share one met2 track between the rings.
         set t1 [expr {$track - $half_wire}]
         set t2 [expr {$track + $half_wire}]
-        set strap(in) [list $cell_x1 $t1 [expr {$gate_x(1) + $half_wire}] $t2]
-        set strap(out) [list [expr {$drain_x(2) - $half_wire}] $t1 $cell_x2 $t2]
-        paint_nm metal2 {*}$strap(in)
-        paint_nm metal2 {*}$strap(out)
+        paint_nm metal2 $cell_x1 $t1 [expr {$gate_x(1) + $half_wire}] $t2
         paint_nm metal2 [expr {$drain_x(1) - $half_wire}] $t1 [expr {$gate_x(2) + $half_wire}] $t2
+        paint_nm metal2 [expr {$drain_x(2) - $half_wire}] $t1 $cell_x2 $t2
+
+        # PORTS
         set strap(in) [list $cell_x1 $t1 [expr {$cell_x1 + $wire}] $t2]
         set strap(out) [list [expr {$cell_x2 - $wire}] $t1 $cell_x2 $t2]
         set strap(vn) [list $cell_x1 [expr {$vn_y - $half_wire}] [expr {$cell_x1 + $wire}] [expr {$vn_y + $half_wire}]]
         set strap(vdd) [box_nm [lrange [dict get $ring_n top] 1 end]]
         set strap(vss) [box_nm [lrange [dict get $ring_p bottom] 1 end]]
-
-        # PORTS
-        set result [dict create]
-        foreach {net layer} {in metal2 out metal2 vn metal2 vdd metal1 vss metal1} {
-            set port [port_um $layer $strap($net)]
-            label $port $net
-            dict set result $net $port
-        }
-        dict set result bbox [extent]
-        ports $name $result
-        return $result
+        return [finish $name [list in metal2 $strap(in) out metal2 $strap(out) vn metal2 $strap(vn) \
+                                   vdd metal1 $strap(vdd) vss metal1 $strap(vss)]]
     }
 }

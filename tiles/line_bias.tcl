@@ -53,7 +53,6 @@ proc tiles::line_bias {name args} {
         set wire [rule_nm met2.width]
         set half_wire [half_down $wire]
         set stub [rule_nm strap.width]
-        set m1_space [rule_nm met1.space]
 
         # ROWS
         # The inputs sit under the reference diode and the output diode under the copy, so that each
@@ -176,14 +175,7 @@ proc tiles::line_bias {name args} {
         set strap(vdd) [box_nm [lrange [dict get $ring_n top] 1 end]]
         set strap(vss) [box_nm [lrange [dict get $ring_p bottom] 1 end]]
 
-        set result [dict create]
-        foreach {net layer} {vctrl metal2 vn metal2 vdd metal1 vss metal1} {
-            set port [port_um $layer $strap($net)]
-            label $port $net
-            dict set result $net $port
-        }
-        dict set result bbox [extent]
-        ports $name $result
-        return $result
+        return [finish $name [list vctrl metal2 $strap(vctrl) vn metal2 $strap(vn) \
+                                   vdd metal1 $strap(vdd) vss metal1 $strap(vss)]]
     }
 }

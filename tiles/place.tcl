@@ -75,3 +75,16 @@ proc tiles::label {port net} {
     ::magic::label $net c $layer
     port make
 }
+
+# Labels each port {net layer box in nm} and records the cell's port dict, which it returns.
+proc tiles::finish {name labels} {
+    set result [dict create]
+    foreach {net layer box} $labels {
+        set port [port_um $layer $box]
+        label $port $net
+        dict set result $net $port
+    }
+    dict set result bbox [extent]
+    ports $name $result
+    return $result
+}
