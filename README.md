@@ -31,7 +31,7 @@ From your own Magic Tcl script, with the kit's magicrc loaded:
     lappend auto_path /path/to/ondie-phase-tiles/tiles
     package require tiles
 
-Every size is in um on the 5 nm grid. Each proc draws its own Magic cell, returns a dict of its port boxes, and refuses a bad value with a message before it draws anything. A refused call leaves no cell behind. Only `tiles::delay_cell` and `tiles::line_bias` draw their own guard rings; around the others, call `tiles::guard_ring`.
+Every size is in um on the 5 nm grid. Each proc draws its own Magic cell, returns a dict of its port boxes, and refuses a bad value with a message before it draws anything. A call that stops part-way deletes the cells it had opened. Only `tiles::delay_cell` and `tiles::line_bias` draw their own guard rings; around the others, call `tiles::guard_ring`.
 
 | Proc | Draws | Options and ranges |
 |---|---|---|
