@@ -140,9 +140,9 @@ proc tiles::delay_cell {name args} {
         set ring_p [place ring_p ${name}_ring_p 0 0]
         set ring_n [place ring_n ${name}_ring_n 0 0]
         lassign [box_nm [extent]] cell_x1 - cell_x2 -
-        set vss_inner [lindex [box_nm [lrange [dict get $ring_p bottom] 1 end]] 3]
-        set vdd_inner [lindex [box_nm [lrange [dict get $ring_n top] 1 end]] 1]
-        set vdd_bottom_inner [lindex [box_nm [lrange [dict get $ring_n bottom] 1 end]] 3]
+        set vss_inner [ring_inner $ring_p bottom]
+        set vdd_inner [ring_inner $ring_n top]
+        set vdd_bottom_inner [ring_inner $ring_n bottom]
 
         # NMOS RAILS
         foreach key {c0 c1 c5 c9 c10} {

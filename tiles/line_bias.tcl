@@ -99,9 +99,9 @@ proc tiles::line_bias {name args} {
         set ring_p [place ring_p ${name}_ring_p 0 0]
         set ring_n [place ring_n ${name}_ring_n 0 0]
         lassign [box_nm [extent]] cell_x1 - cell_x2 -
-        set p_top_inner [lindex [box_nm [lrange [dict get $ring_p top] 1 end]] 1]
-        set p_bottom_inner [lindex [box_nm [lrange [dict get $ring_p bottom] 1 end]] 3]
-        set n_top_inner [lindex [box_nm [lrange [dict get $ring_n top] 1 end]] 1]
+        set p_top_inner [ring_inner $ring_p top]
+        set p_bottom_inner [ring_inner $ring_p bottom]
+        set n_top_inner [ring_inner $ring_n top]
 
         # SOURCES TO THE RINGS
         # Narrow stubs at both ends of each source strap keep wide metal away from the wires between rows.

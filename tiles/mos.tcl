@@ -37,7 +37,7 @@ proc tiles::mos {name type l w nf args} {
         set cut [rule_nm licon.size]
         set gate_gap [rule_nm licon.gate_space]
         set cut_inset [rule_nm licon.diff_enclosure_end]
-        set end_margin [expr {max([rule_nm licon.diff_enclosure], [rule_nm diff.extension] - $cut - $gate_gap)}]
+        set end_margin [strip_end_margin]
         set li_over [rule_nm li.enclosure_end]
         set m1_side [rule_nm met1.mcon_enclosure]
         set m1_end [rule_nm met1.mcon_enclosure_end]

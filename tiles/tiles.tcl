@@ -28,6 +28,18 @@ proc tiles::rule_nm {key} {
     return [nm $rule($key)]
 }
 
+# Diffusion beyond the first or last contact of a strip, in nm.
+proc tiles::strip_end_margin {} {
+    set reach [expr {[rule_nm diff.extension] - [rule_nm licon.size] - [rule_nm licon.gate_space]}]
+    return [expr {max([rule_nm licon.diff_enclosure], $reach)}]
+}
+
+# The edge of a placed guard ring's side that faces its content, in nm.
+proc tiles::ring_inner {ring side} {
+    lassign [box_nm [lrange [dict get $ring $side] 1 end]] x1 y1 x2 y2
+    return [dict get [dict create bottom $y2 top $y1 left $x2 right $x1] $side]
+}
+
 # Half of a length in nm, rounded down or up to the grid.
 proc tiles::half_down {length} {
     set step [rule_nm grid]

@@ -37,7 +37,7 @@ Starving only the NMOS side gives the delay to one ramp per edge, so the ramps a
 
 ## Results
 
-Figures from `signoff run signoff/tiles.toml` on this commit, with the cells extracted by Magic with wire resistance (`parasitics = "rc"`). In the delay bench the cell under test is driven and loaded by a delay cell, all three take `vn` from an extracted line bias, and seven idle cells bring the load on `vn` to the ten cells of the line. The delay runs from the rising edge of `in` to the rising edge of `out` at VDD/2. The control voltage `vctrl` is swept in 25 mV steps and the lock point is interpolated at 500 ps.
+Figures from `signoff run signoff/tiles.toml` on commit c9e4f25, with the cells extracted by Magic with wire resistance (`parasitics = "rc"`). In the delay bench the cell under test is driven and loaded by a delay cell, all three take `vn` from an extracted line bias, and seven idle cells bring the load on `vn` to the ten cells of the line. The delay runs from the rising edge of `in` to the rising edge of `out` at VDD/2. The control voltage `vctrl` is swept in 25 mV steps and the lock point is interpolated at 500 ps.
 
 | Figure | tt | ss_hot | ff_cold | ss_hot, 1.1 V | Limit |
 |---|---|---|---|---|---|

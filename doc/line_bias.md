@@ -37,7 +37,7 @@ The DLL uses one line bias for the line. The eight trimmed stages sit outside th
 
 ## Results
 
-Figures from `signoff run signoff/tiles.toml` on this commit, on the extracted cells with wire resistance. The current is the whole supply current of the bias, read at the start of each delay run with the line's ten cells on `vn`.
+Figures from `signoff run signoff/tiles.toml` on commit c9e4f25, on the extracted cells with wire resistance. The current is the whole supply current of the bias, read at the start of each delay run with the line's ten cells on `vn`.
 
 | Figure | tt | ss_hot | ff_cold | ss_hot, 1.1 V | Limit |
 |---|---|---|---|---|---|
