@@ -1,8 +1,9 @@
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = nrow prow delay_cell line_bias
+CELLS = nrow prow delay_cell line_bias inverter_pair
 LIBRARY = $(wildcard tiles/*.tcl)
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all test tcl-tests signoff clean
+.PHONY: all test tcl-tests signoff guard-rings clean
 
 all: $(CELLS:%=build/gds/%.gds)
 
@@ -17,10 +18,14 @@ tcl-tests:
 signoff: all
 	signoff run signoff/tiles.toml
 
+guard-rings: all
+	$(PYTHON) checks/guard_rings.py $(CELLS:%=build/gds/%.gds)
+
 test:
 	@rm -f build/steps.txt
 	@tools/step tcl-tests tclsh tests/all.tcl
 	@tools/step layouts $(MAKE) --no-print-directory all
+	@tools/step guard-rings $(PYTHON) checks/guard_rings.py $(CELLS:%=build/gds/%.gds)
 	@tools/step signoff-tiles signoff run signoff/tiles.toml
 	@tools/summary
 

@@ -74,7 +74,7 @@ First review
      - Deleting an outer ring leaves every gate inside another closed ring.
      - minor
      - The patch deletes the p+ ring around the NMOS of cell 3, the only ring around those gates.
-     - Not built yet: the ``[[fault]]`` entry on the guard-ring check.
+     - The fault ``tests/faults/deleted_guard_ring.patch`` deletes the p+ ring of the delay cell, the only ring around its nfet gates, and the guard-ring check ``checks/guard_rings.py`` reports each of those gates. The DLL will plant the same fault on cell 3 of the line.
    * - R13
      - Supply current budgeted at ff_cold, where the MIM units are smallest.
      - minor
@@ -175,3 +175,39 @@ The first drawn delay cell was measured and the plan was changed where the measu
      - major
      - A poly resistor under the output diode's source makes ``vn`` rise faster with current, reaching 0.94 V at 1.1 V.
      - Row ``delay_fast_low_supply``.
+
+Review after the inverter pair was drawn
+----------------------------------------
+
+These cases came up while the matched inverter pair was drawn and measured. Figures come from extracted cells with wire resistance. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The pair's rising outputs follow the starved falling edge of the tap, about 1.3 mV/ps at mid-swing, and start when the pfet turns on. The pfet threshold mismatch alone spreads them by 7.5 ps on the schematic, and the drawn pair by 9.1 ps, far over the 1 ps row and over the 1.5 ps budget of the isolation buffer and trimmed stage together. Reaching 1 ps would take about 84 um2 of pfet gate per inverter, roughly 0.7 pF on the tap.
+     - critical
+     - None within the rows. The falling outputs, which follow the sharper rising edge of the tap, still spread by 5.6 ps. The buffer's spread is static, so the DLL must carry it in its trim range for the calibration to remove, and the DLL's matching budget must be set again with these figures.
+     - Row ``pair_sigma``, open with three recorded attempts.
+   * - P2
+     - With units sharing their source columns, the two end fingers of A had a source contact of their own, carried half the current through it and ran A 2.3 ps ahead of B. Magic's resistance extraction also joined the two sides of one end dummy.
+     - major
+     - Each unit is an island of two fingers, so every source contact carries one finger's current, and the dummies are islands of their own.
+     - Row ``pair_offset``.
+   * - P3
+     - The end units of A saw the ring and the dummies where the inner units of B saw each other, and the bars nearest the rings differed between the nfet and the pfet stacks, which left 0.3 to 1.5 ps of offset.
+     - major
+     - Shields between the islands, dummy drains on the output of the inverter that does not sit beside them, a supply bar closing each stack, bars of one length, and links that pass no wire.
+     - Row ``pair_offset``.
+   * - P4
+     - Each input of the pair loads its tap with 18.7 fF, about two thirds of the tap's own load. With one input on its output the delay cell at full drive takes 449.0 ps at ss_hot with a 1.1 V supply, against 425.9 ps without it and 450 ps allowed.
+     - major
+     - The inputs take the short links between the strips and the outputs the long ones outside the rings. The DLL must still budget the buffer's load on each tap in its coverage row.
+     - The bench ``tap_load``, run by hand with ``signoff sim``; the DLL's coverage row with the pair on every tap is not built yet.
+

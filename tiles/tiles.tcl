@@ -9,7 +9,7 @@ namespace eval tiles {
     array set port_record {}
 }
 
-foreach part {check mos strip resistor ring place route mim delay_cell line_bias} {
+foreach part {check mos strip resistor ring place route mim delay_cell line_bias inverter_pair} {
     source [file join $tiles::home $part.tcl]
 }
 

@@ -17,3 +17,4 @@ and never edit the copies. `signoff run` compares them with the lock on every ru
 - One run folder per worker under `build/`, one thread per ngspice run, fixed seeds.
 - Inputs we write go in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`, planted patches in `tests/faults/`.
 - A planted patch starts with a line saying that it is a deliberate test bug.
+- The guard-ring check (`make guard-rings`, also a step of `make test`) runs in the Python that `PYTHON_EXE` names, or else `python3`, and that Python must import the klayout module.

@@ -12,17 +12,21 @@ The first release assembles from these primitives an 8-phase 250 MHz DLL with a 
 | prow | layout/prow.tcl | cells/prow.spice | pfet_01v8_lvt row with dummies in an n-well with an n+ ring |
 | delay_cell | layout/delay_cell.tcl | cells/delay_cell.spice | two inverters starved on the NMOS side, with MIM loads |
 | line_bias | layout/line_bias.tcl | cells/line_bias.spice | turns the DLL's control voltage into the starving bias vn |
+| inverter_pair | layout/inverter_pair.tcl | cells/inverter_pair.spice | two matched inverters A and B, interleaved D A B B A D, for the isolation buffers |
 
-Datasheets are in doc/delay_cell.md and doc/line_bias.md.
+Datasheets are in doc/delay_cell.md, doc/line_bias.md and doc/inverter_pair.md.
 
 ## Use
 
 On a fresh machine, from the repository root:
 
-    make          # builds the GDS of every cell from its Tcl source into build/
-    make test     # runs the Tcl tests, builds every cell and runs signoff on every configuration
+    make              # builds the GDS of every cell from its Tcl source into build/
+    make guard-rings  # checks that every gate of every built cell sits inside its guard ring
+    make test         # runs the Tcl tests, builds every cell, runs the guard-ring check and runs signoff
 
 The project needs magic, netgen, ngspice, klayout, tclsh with tcllib, and the sky130A kit under `$PDK_ROOT`. Sign-off is the command `signoff`, which is installed and tested on the machine and configured here in `signoff/*.toml`. Only its last line `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
+
+The guard-ring check, `checks/guard_rings.py`, is the project's own. It reads a GDS with KLayout and fails on every nfet gate that no closed p+ ring tied to `vss` surrounds within the kit's latch-up distance, and on every pfet gate that no closed n+ ring tied to `vdd` in the same n-well surrounds. It runs in the Python that `PYTHON_EXE` names, or else `python3`, which must import the klayout module.
 
 ## Drawing with the library
 
@@ -31,7 +35,7 @@ From your own Magic Tcl script, with the kit's magicrc loaded:
     lappend auto_path /path/to/ondie-phase-tiles/tiles
     package require tiles
 
-Every size is in um on the 5 nm grid. Each proc draws its own Magic cell, returns a dict of its port boxes, and refuses a bad value with a message before it draws anything. A call that stops part-way deletes the cells it had opened. Only `tiles::delay_cell` and `tiles::line_bias` draw their own guard rings; around the others, call `tiles::guard_ring`.
+Every size is in um on the 5 nm grid. Each proc draws its own Magic cell, returns a dict of its port boxes, and refuses a bad value with a message before it draws anything. A call that stops part-way deletes the cells it had opened. Only `tiles::delay_cell`, `tiles::line_bias` and `tiles::inverter_pair` draw their own guard rings; around the others, call `tiles::guard_ring`.
 
 | Proc | Draws | Options and ranges |
 |---|---|---|
@@ -42,4 +46,5 @@ Every size is in um on the 5 nm grid. Each proc draws its own Magic cell, return
 | `tiles::poly_resistor NAME L` | an upright res_high_po_0p35 with a contacted head at each end | L at least 0.51 (the L that Magic extracts) |
 | `tiles::delay_cell NAME ?options?` | the delay cell with its rings | `-pw_w 10 -pw_l 0.35 -n_w 8 -nw_l 0.15 -ns_l 1 -cap_w 1 -cap_l 1`; two starving fingers of at least 10 um2, ns_l at least 0.38, ns_l + nw_l at least 0.755 and at least 2 pw_l + 0.33, cap_l at most n_w, cap_w at most 2 ns_l + nw_l - 0.83 |
 | `tiles::line_bias NAME ?options?` | the line bias with its rings | `-in_w 0.63 -in_l 2 -warm_w 4.2 -warm_l 1 -mirror_w 28 -mirror_l 0.5 -mirror_ratio 2 -out_w 2.8 -out_l 1 -res_l 2.7`; mirror ratio a whole number from 1 to 8 |
+| `tiles::inverter_pair NAME ?options?` | two matched inverters in islands of two fingers, D A B B A D on each strip, with shields, equal wiring and their rings | `-wn 0.42 -ln 0.15 -wp 1.05 -lp 0.35 -nf 4`; W and L per finger, nf the fingers of each inverter on each strip, a multiple of 4 |
 | `tiles::new_cell NAME`, `tiles::place INSTANCE CELL X Y ?ORIENT?`, `tiles::label PORT NET`, `tiles::write CELL GDS_FOLDER MAG_FOLDER` | assembly: open a cell, place a drawn cell (N, S, E, W, FN, FS), label a port box, write GDS and .mag | a name must be non-empty, hold no whitespace, and not be a cell that is still being drawn |

@@ -1,0 +1,64 @@
+# Matched inverter pair
+
+`inverter_pair` holds two equal inverters, A and B, for the isolation buffers that the DLL puts between each tap and its trimmed stage. Each inverter has four nfet_01v8_lvt fingers of 0.42/0.15 um and four pfet_01v8_lvt fingers of 1.05/0.35 um. The pair is drawn so that A and B see the same layout, and it is judged on the difference of their output edges.
+
+## Layout
+
+Each strip holds six islands of two fingers S D S, all at one pitch: a dummy, then units A B B A, then a dummy. Every source contact therefore carries the current of one finger. When the units shared their source columns, the two end fingers of A had a contact to themselves and A ran 2.3 ps ahead of B on the extracted cell. The nfet strip sits in a p+ ring tied to `vss` and the pfet strip in an n+ ring in its n-well tied to `vdd`.
+
+- A unit's gate bar is contacted in line with its drain column and leaves the strip on metal2 towards the middle of the cell. Its drain leaves on metal2 on the other side, towards the outside, so no input wire runs beside an output wire.
+- The gaps between islands carry the joined source rails and a metal2 shield on them, so every unit has a rail on each side.
+- A dummy's gates sit on its outer rail. Its drain belongs to the output of the inverter that does not sit beside it, the left dummy to `outB` and the right one to `outA`. An end unit then sees an output beyond its shield, as an inner unit does, and each output carries one dummy.
+- The wires of each group end on two metal3 bars, one per net, and all bars of one kind span one length. A supply bar on the shields closes each stack on the side of its ring. The nearer bar belongs to A on the nfet side and to B on the pfet side.
+- Metal4 links join the nfet bar of each net to its pfet bar. The input links run between the strips beside the middle shield, and the output links run outside the rings, where their length adds little to a 40 fF load. Each link is as long as its partner and crosses the same bars.
+
+| Port | Layer | Where |
+|---|---|---|
+| inA, inB | metal4 | the input links, left and right of the centre line between the strips |
+| outA, outB | metal4 | the output links, left and right of the rings |
+| vdd | metal1 | the top side of the n+ ring, labelled at the centre line |
+| vss | metal1 | the bottom side of the p+ ring, labelled at the centre line |
+
+The cell is 13.8 x 14.7 um. Magic extracts 24 devices: 16 fingers of the two inverters and 8 dummy fingers, which are in the netlist because their drains sit on the outputs. The rc extraction takes about 1.0 s, and one extracted pair with its 40 fF loads costs about 1.5 ms per time step in ngspice (1368 resistors), timed with Magic on signoff's extraction script and with ngspice's rusage on a 40 ns run.
+
+## Bench
+
+`benches/pair.sp` drives both inputs from one tap, the output of a delay cell loaded by the next cell of the line, as in the DLL. The delay cells are biased through the extracted `line_bias`, and three fixed-slope steps of the control voltage bring the driving cell near 500 ps in the same run (499.95, 501.3 and 507.3 ps at tt, ss_hot and ff_cold). Each output carries 40 fF, the input of a trimmed stage in the plan, because each pair output drives one trimmed stage and nothing else. The rising output edges follow the falling edge of the tap.
+
+The final transient runs with a 5 ps maximum step. A run at a tenth of that step moves the edge differences by less than 0.003 ps and the absolute edges by about 0.1 ps (`tests/pair_step.test`).
+
+## Results
+
+Extracted cells with wire resistance, from `signoff run signoff/tiles.toml` on the commit that adds the pair.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| offset, rising outputs (ps) | 0.016 | 0.012 | 0.016 | 0.2 |
+| offset, falling outputs (ps) | 0.017 | 0.021 | 0.015 | |
+| delay, tap falling to output rising (ps) | 380.6 | 374.3 | 365.3 | |
+| delay, tap rising to output falling (ps) | 219.8 | 309.5 | 173.9 | |
+| fall time of the tap, 80 to 20 % (ps) | 543.2 | 500.9 | 611.1 | |
+
+| Figure | Value | Limit |
+|---|---|---|
+| sigma of t(outA) - t(outB), rising outputs, 40 samples at tt | 9.10 ps | 1 ps |
+| the same for the falling outputs, from the same samples | 5.56 ps | |
+| effective input capacitance of one input, 1 ns ramp at tt | 18.7 fF, of which 10.8 fF is the devices | |
+| wiring capacitance of the extracted cell | 39.5 fF | |
+
+The spread misses its row by a factor of nine and stays open with three recorded attempts (`doc/attempts/pair_sigma_*.md`). The rising output follows the starved falling edge of the tap, about 1.3 mV/ps at mid-swing, and starts when the pfet turns on. On the schematic the pfet threshold mismatch alone gives 7.5 ps and the nfet's 0.3 ps. Reaching 1 ps would need about 84 um2 of pfet gate per inverter. The falling outputs follow the sharper rising edge of the tap, and their spread comes from the nfet.
+
+## Load on the line
+
+Each input adds its 18.7 fF to a tap, about two thirds of the tap's own load. The bench `benches/tap_load.sp` measures the delay cell at full drive as in the delay bench, with the next cell and input A of a pair on its output (`signoff sim signoff/tiles.toml tap_load`, with `--corner ss_hot --at vdd=1.1` for the last column).
+
+| Delay at full drive (ps) | tt | ss_hot | ff_cold | ss_hot, 1.1 V |
+|---|---|---|---|---|
+| delay cell loaded by the next cell (sign-off) | 264.4 | 346.8 | 197.8 | 425.9 |
+| with input A of a pair as well | 280.9 | 366.8 | 211.1 | 449.0 |
+
+The loaded cell still makes 450 ps at ss_hot with a 1.1 V supply, with 1 ps to spare, so the DLL's coverage row has no room for more load on a tap.
+
+## Options
+
+`tiles::inverter_pair NAME ?-wn 0.42 -ln 0.15 -wp 1.05 -lp 0.35 -nf 4?` draws the pair. W and L are per finger and `-nf` is the number of fingers of each inverter on each strip. The device rules of `tiles::mos` apply, and `-nf` must be a multiple of 4, so that the units of two fingers run A B B A, repeated. The offset row is signed off for the default sizes. The two larger pairs of the attempt records met it as well (0.109 ps with `-nf 8`, 0.007 ps with `-nf 8 -wn 0.84 -wp 2.1`).
