@@ -29,7 +29,7 @@ The final transient runs with a 5 ps maximum step. A run at a tenth of that step
 
 ## Results
 
-Extracted cells with wire resistance, from `signoff run signoff/tiles.toml` on the commit that adds the pair.
+Extracted cells with wire resistance, from `signoff run signoff/tiles.toml` on commit 5838756.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|

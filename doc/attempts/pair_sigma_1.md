@@ -2,7 +2,7 @@
 
 Sizing: the drawn default, each inverter 4 x 0.42/0.15 um nfet and 4 x 1.05/0.35 um pfet in islands of two fingers, each output loaded by 40 fF.
 
-Run: `signoff run signoff/tiles.toml` at the commit that adds the pair. Extracted cells with wire resistance, 40 samples at tt.
+Run: `signoff run signoff/tiles.toml` on commit 5838756. Extracted cells with wire resistance, 40 samples at tt.
 
 | Figure | Value |
 |---|---|
