@@ -27,20 +27,14 @@ proc tiles::check_inverter_pair {options} {
 # and the rails on either side of each gap between islands are joined. The rails are named vss for both
 # sides; on the pfet side they are vdd.
 proc tiles::inverter_side {name type w l count} {
-    variable device
-
     build $name {
-        set kind [dict get $device $type]
         set island [strip ${name}_island $type $w [list vss [list g $l] out [list g $l] vss]]
 
         # RULES IN NM
         set cut [rule_nm licon.size]
         set half_cut [half_down $cut]
-        set cut_inset [rule_nm licon.diff_enclosure_end]
-        set li_over [rule_nm li.enclosure_end]
         set poly_side [rule_nm licon.poly_enclosure]
         set poly_end [rule_nm licon.poly_enclosure_end]
-        set pc_gap [rule_nm [dict get $kind pc_space]]
         set m1_space [rule_nm met1.space]
         set endcap [rule_nm poly.endcap]
         set pad_long [half_down [expr {[rule_nm via1.size] + 2 * [rule_nm via1.met1_enclosure_end]}]]
@@ -58,9 +52,7 @@ proc tiles::inverter_side {name type w l count} {
         # sits a metal space above the tops of the source stripes.
         set stripe_bottom [lindex $part(c1) 1]
         set stripe_top [lindex $part(c1) 3]
-        set gate_y [expr {-max($pc_gap + $half_cut, \
-                               $half_cut + [rule_nm li.space] + $li_over - $cut_inset, \
-                               $pad_long + $m1_space - $stripe_bottom)}]
+        set gate_y [gate_row $type $stripe_bottom]
         set bar_low [expr {$gate_y - $half_cut - $poly_side}]
         set bar_high [expr {$gate_y + $half_cut + $poly_side}]
         if {$bar_high > -$endcap} {

@@ -9,7 +9,7 @@ namespace eval tiles {
     array set port_record {}
 }
 
-foreach part {check mos strip resistor ring place route mim delay_cell line_bias inverter_pair} {
+foreach part {check mos strip resistor ring place route mim delay_cell line_bias inverter_pair trim_array} {
     source [file join $tiles::home $part.tcl]
 }
 
@@ -32,6 +32,17 @@ proc tiles::rule_nm {key} {
 proc tiles::strip_end_margin {} {
     set reach [expr {[rule_nm diff.extension] - [rule_nm licon.size] - [rule_nm licon.gate_space]}]
     return [expr {max([rule_nm licon.diff_enclosure], $reach)}]
+}
+
+# The centre of a gate contact placed under the drain column of a strip, in nm from the strip's edge:
+# the poly contact clears the diffusion, and its li and via1 pad clear the drain column's li and stripe.
+proc tiles::gate_row {type stripe_bottom} {
+    variable device
+    set half_cut [half_down [rule_nm licon.size]]
+    set pad_long [half_down [expr {[rule_nm via1.size] + 2 * [rule_nm via1.met1_enclosure_end]}]]
+    return [expr {-max([rule_nm [dict get $device $type pc_space]] + $half_cut, \
+                       $half_cut + [rule_nm li.space] + [rule_nm li.enclosure_end] - [rule_nm licon.diff_enclosure_end], \
+                       $pad_long + [rule_nm met1.space] - $stripe_bottom)}]
 }
 
 # The edge of a placed guard ring's side that faces its content, in nm.
