@@ -1,5 +1,5 @@
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = nrow prow delay_cell line_bias inverter_pair trim_array
+CELLS = nrow prow delay_cell line_bias inverter_pair trim_array trimmed_stage
 LIBRARY = $(wildcard tiles/*.tcl)
 PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 

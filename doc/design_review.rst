@@ -211,3 +211,28 @@ These cases came up while the matched inverter pair was drawn and measured. Figu
      - The inputs take the short links between the strips and the outputs the long ones outside the rings. The DLL must still budget the buffer's load on each tap in its coverage row.
      - The bench ``tap_load``, run by hand with ``signoff sim``; the DLL's coverage row with the pair on every tap is not built yet.
 
+Review after the trim array was drawn
+-------------------------------------
+
+These cases came up when the trim array and the trimmed stage were first extracted. No limit was changed, and the rows of the stage are not written yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Equal switch width per unit does not keep equal off-state fractions when the bottom-plate wiring of bit 0 is as long as that of bit 5. On the extracted stage at tt the steps spread from 0.81 ps, where bit 0 turns on, to 4.26 ps, at the carry into bit 4.
+     - critical
+     - Not made yet: wiring of each bit in proportion to its units, or the top plates on the switches and the bottom plates on the node.
+     - Not built yet: the rows stage_step_min and stage_step_max.
+   * - T2
+     - The trim bench with two extracted line biases, three delay cells and the stage takes about 9.5 minutes a corner, about the whole trim share of the CI budget for one corner.
+     - major
+     - Not made yet: shorter transients per code and fewer extracted parts around the stage.
+     - Not built yet: the CI step with the trim rows.
+

@@ -55,4 +55,25 @@ test count-11 {the script exits 1 and prints no count on a bad netlist} -body {
     exec tclsh [file join $root benches device_count.tcl] [file join $cases unknown_line.spice]
 } -returnCodes error -match glob -result {device_count: *not understood*}
 
+# TRANSISTORS ONLY
+test count-12 {transistors only leave out the MIM} {
+    device_count::count [file join $cases three.spice] transistors
+} 2
+
+test count-13 {transistors only leave out the resistor} {
+    device_count::count [file join $cases four_upper.spice] transistors
+} 3
+
+test count-14 {an unknown kind of device fails} -body {
+    device_count::count [file join $cases three.spice] capacitors
+} -returnCodes error -result {device kinds must be all or transistors, got "capacitors"}
+
+test count-15 {the script counts transistors only when asked} {
+    exec tclsh [file join $root benches device_count.tcl] -transistors [file join $cases three.spice]
+} {count = 2}
+
+test count-16 {the script refuses an unknown option} -body {
+    exec tclsh [file join $root benches device_count.tcl] -capacitors [file join $cases three.spice]
+} -returnCodes error -match glob -result {device_count: usage: *}
+
 cleanupTests

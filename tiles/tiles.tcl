@@ -9,7 +9,7 @@ namespace eval tiles {
     array set port_record {}
 }
 
-foreach part {check mos strip resistor ring place route mim delay_cell line_bias inverter_pair trim_array} {
+foreach part {check mos strip resistor ring place route mim delay_cell line_bias inverter_pair trim_array trimmed_stage} {
     source [file join $tiles::home $part.tcl]
 }
 

@@ -33,6 +33,6 @@ The cell is 27.1 x 48.1 um. Magic extracts the 6 switches and 100 MIM units, of 
 
 `tiles::trim_array NAME ?-bits 6 -unit_w 1 -unit_l 1 -switch_w 0.5 -switch_l 0.15?` draws the array. The number of bits is a whole number from 1 to 8, the core has 2^floor(bits/2) rows and 2^ceil(bits/2) columns. The unit must meet the kit's MIM width of 1.0 um, and the switch width per unit and length meet the nfet rules of `tiles::mos`.
 
-## Not built yet
+## Open
 
-The trimmed stage, its trim bench and the rows that judge the array's step, range and monotonicity come with the stage. The measurement that the trim bench will run on its per-code delays, `benches/trim_steps.tcl`, is written and tested (`tests/trim_steps.test`).
+The trimmed stage (doc/trimmed_stage.md) holds the array. On the extracted stage the lower bits switch less than their weight, because each bit's bottom plates reach their switch through tracks and a bus of about the same length for every bit, so the steps spread from 0.81 to 4.26 ps at tt. The rows that judge the steps wait for wiring in proportion to each bit's units, or for the plates the other way round. The measurement that the trim bench runs on its per-code delays, `benches/trim_steps.tcl`, is written and tested (`tests/trim_steps.test`).
