@@ -21,7 +21,7 @@ The nfets sit mirrored in one p+ ring, with dummies only at the ends of the star
 
 ## Results so far
 
-At tt, from `signoff sim` of the trim bench on the schematic and on the cells extracted with wire resistance:
+At tt, from `signoff sim signoff/tiles.toml trim --corner tt` on commit 67da682, with `--schematic` for the first column and on the cells extracted with wire resistance for the second:
 
 | Figure | Schematic | Extracted | Row to come |
 |---|---|---|---|
@@ -34,7 +34,7 @@ At tt, from `signoff sim` of the trim bench on the schematic and on the cells ex
 
 The extracted steps miss both step rows. The small steps come where bit 0 turns on and the large ones at each carry into bits 3, 4 and 5. The bottom plates of each bit reach their switch through tracks and a bus that are about as long for bit 0 as for bit 5, a few fF for every bit. With its switch off a bit keeps the fraction C_wire / (C_wire + 2^k C_unit) of its units, which is large for bit 0 and small for bit 5. The lower bits therefore switch less than their weight. The switch width per unit is equal for every bit, as planned, but the wiring is not.
 
-One extracted run of the bench takes about 9.5 minutes at one corner, most of it in the 64 transients of the two extracted line biases, three delay cells and the stage.
+One extracted run of the bench took about 9.5 minutes at one corner on this machine, most of it in the 64 transients of the two extracted line biases, three delay cells and the stage.
 
 ## Open
 
