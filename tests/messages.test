@@ -53,7 +53,7 @@ test mim_width_text {a rule printed straight from the table stays as written} -b
 
 test latchup_text {the latch-up distance prints as written} -body {
     tiles::check_ring p {0 0 40 40} 0.27 0.41
-} -returnCodes error -result {guard ring leaves a point 20.270 um from its tap, over the latch-up distance of 15.0 um (LU.2)}
+} -returnCodes error -result {guard ring leaves a point 20.270 um from its tap, over the latch-up distance of 15.0 um (LU.2/LU.3)}
 
 test ring_space_text {the ring space prints as written} -body {
     tiles::check_ring n {0 0 5 5} 0.265 0.41

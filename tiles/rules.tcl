@@ -10,7 +10,7 @@ namespace eval tiles {
         nfet_01v8_lvt.l_min         0.15    poly.1a
         pfet_01v8_lvt.l_min         0.35    poly.1b
         mos.w_min                   0.42    difftap.2
-        latchup.distance            15.0    LU.2
+        latchup.distance            15.0    LU.2/LU.3
         starving.area_min           10.0    {}
 
         poly.width                  0.15    poly.1a
