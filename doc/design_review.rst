@@ -226,9 +226,9 @@ These cases came up when the trim array and the trimmed stage were first extract
      - Fix
      - Covered by
    * - T1
-     - Equal switch width per unit does not keep equal off-state fractions when the bottom-plate wiring of bit 0 is as long as that of bit 5. On the extracted stage at tt the steps spread from 0.81 ps, where bit 0 turns on, to 4.26 ps, at the carry into bit 4.
+     - Equal switch width per unit does not keep equal off-state fractions when the bottom-plate wiring of bit 0 is as long as that of bit 5. On the extracted stage at tt the steps spread from 0.81 ps, where bit 0 turns on, to 4.26 ps, at the carry into bit 4. In the extracted netlist of the sign-off run the net of bit 0 carries 3.1 fF to vss and 5.5 fF to the buses of bits 1 and 3 running beside it, against about 2 fF of its one unit.
      - critical
-     - Not made yet: wiring of each bit in proportion to its units, or the top plates on the switches and the bottom plates on the node.
+     - Not made yet: short buses spaced or shielded from each other, wiring of each bit in proportion to its units, or the top plates on the switches and the bottom plates on the node.
      - Not built yet: the rows stage_step_min and stage_step_max.
    * - T2
      - The trim bench with two extracted line biases, three delay cells and the stage takes about 9.5 minutes a corner, about the whole trim share of the CI budget for one corner.

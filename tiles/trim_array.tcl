@@ -69,8 +69,8 @@ proc tiles::trim_owner {plan rows columns row column} {
     return [expr {$value eq "spare" ? "dummy" : $value}]
 }
 
-# One switch island S G D, its gate contacted under the drain column and taken down on metal2. Returns
-# the drain stripe, the gate pad on metal2 and the rail boxes, in nm, for an island placed at x.
+# One switch island S G D, its gate contacted under the drain column and taken down on metal2. Its ports
+# are the drain and source stripes, the gate pad on metal2 and the content box for its ring.
 proc tiles::trim_switch {name w l} {
     build $name {
         set island [strip ${name}_island nfet_01v8_lvt $w [list vss [list g $l] d]]

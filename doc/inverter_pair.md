@@ -8,7 +8,7 @@ Each strip holds six islands of two fingers S D S, all at one pitch: a dummy, th
 
 - A unit's gate bar is contacted in line with its drain column and leaves the strip on metal2 towards the middle of the cell. Its drain leaves on metal2 on the other side, towards the outside, so no input wire runs beside an output wire.
 - The gaps between islands carry the joined source rails and a metal2 shield on them, so every unit has a rail on each side.
-- A dummy's gates sit on its outer rail. Its drain belongs to the output of the inverter that does not sit beside it, the left dummy to `outB` and the right one to `outA`. An end unit then sees an output beyond its shield, as an inner unit does, and each output carries one dummy.
+- A dummy's gates sit on its outer rail. Its drain belongs to the output of the inverter that does not sit beside it, the left dummy to `outB` and the right one to `outA`. An end unit then sees an output beyond its shield, as an inner unit does, and each output carries one dummy island on each strip.
 - The wires of each group end on two metal3 bars, one per net, and all bars of one kind span one length. A supply bar on the shields closes each stack on the side of its ring. The nearer bar belongs to A on the nfet side and to B on the pfet side.
 - Metal4 links join the nfet bar of each net to its pfet bar. The input links run between the strips beside the middle shield, and the output links run outside the rings, where their length adds little to a 40 fF load. Each link is as long as its partner and crosses the same bars.
 

@@ -32,7 +32,7 @@ At tt, from `signoff sim signoff/tiles.toml trim --corner tt` on commit 67da682,
 | range down to code 0 and up to 63 (ps) | 77.4, 77.8 | 68.3, 62.9 | at least 30 |
 | supply current at code 63 (uA) | 89.3 | 100.8 | at most 110 |
 
-The extracted steps miss both step rows. The small steps come where bit 0 turns on and the large ones at each carry into bits 3, 4 and 5. The bottom plates of each bit reach their switch through tracks and a bus that are about as long for bit 0 as for bit 5, a few fF for every bit. With its switch off a bit keeps the fraction C_wire / (C_wire + 2^k C_unit) of its units, which is large for bit 0 and small for bit 5. The lower bits therefore switch less than their weight. The switch width per unit is equal for every bit, as planned, but the wiring is not.
+The extracted steps miss both step rows. The small steps come where bit 0 turns on and the large ones at each carry into bits 3, 4 and 5. The bottom plates of each bit reach their switch through tracks and a bus that are about as long for bit 0 as for bit 5. In the extracted netlist of the sign-off run the net of bit 0 carries 3.1 fF to vss and 5.5 fF to the buses of bits 1 and 3 beside it, against about 2 fF of its unit. With its switch off a bit keeps the fraction C_wire / (C_wire + 2^k C_unit) of its units, which is large for bit 0 and small for bit 5. The lower bits therefore switch less than their weight. The switch width per unit is equal for every bit, as planned, but the wiring is not.
 
 One extracted run of the bench took about 9.5 minutes at one corner on this machine, most of it in the 64 transients of the two extracted line biases, three delay cells and the stage.
 
