@@ -34,7 +34,6 @@ proc tiles::inverter_side {name type w l count} {
         set cut [rule_nm licon.size]
         set half_cut [half_down $cut]
         set poly_side [rule_nm licon.poly_enclosure]
-        set poly_end [rule_nm licon.poly_enclosure_end]
         set m1_space [rule_nm met1.space]
         set endcap [rule_nm poly.endcap]
         set pad_long [half_down [expr {[rule_nm via1.size] + 2 * [rule_nm via1.met1_enclosure_end]}]]
@@ -210,12 +209,10 @@ proc tiles::inverter_pair {name args} {
         lassign [dict get $p_side inside] p_left - p_right -
         set reach [expr {max($center - min($n_left, $p_left), max($n_right, $p_right) - $center) \
                          + $ring_band + $margin + $half_link}]
-        foreach tag {n p} {
-            set x_link($tag,outA) [expr {$center - $reach}]
-            set x_link($tag,outB) [expr {$center + $reach}]
-            set x_link($tag,inA) [expr {$center - $link_pitch / 2}]
-            set x_link($tag,inB) [expr {$center + $link_pitch / 2}]
-        }
+        set x_link(outA) [expr {$center - $reach}]
+        set x_link(outB) [expr {$center + $reach}]
+        set x_link(inA) [expr {$center - $link_pitch / 2}]
+        set x_link(inB) [expr {$center + $link_pitch / 2}]
 
         new_cell $name
 
@@ -238,7 +235,7 @@ proc tiles::inverter_pair {name args} {
             $p_side p g {inA inB} [expr {$y(p,inA) - $pad2}] \
             $p_side p d {outA outB} [expr {$y(p,outA) + $pad2}]]
         foreach kind {g d} nets {{inA inB} {outA outB}} {
-            set span($kind) [list $x_link(n,[lindex $nets 0]) $x_link(n,[lindex $nets 1])]
+            set span($kind) [list $x_link([lindex $nets 0]) $x_link([lindex $nets 1])]
         }
         # The drains of the dummies at the ends, d0 and the last, belong to outB and outA.
         set members(g) {}
@@ -265,7 +262,7 @@ proc tiles::inverter_pair {name args} {
             set right [expr {[tcl::mathfunc::max {*}$span($kind)] + $reach}]
             foreach net $nets {
                 paint_nm metal3 $left [expr {$y($tag,$net) - $half_bar}] $right [expr {$y($tag,$net) + $half_bar}]
-                via via3 $x_link($tag,$net) $y($tag,$net) h v
+                via via3 $x_link($net) $y($tag,$net) h v
             }
 
             # supply bar on the shields
@@ -288,7 +285,7 @@ proc tiles::inverter_pair {name args} {
         }
 
         foreach net {inA outA outB inB} {
-            set x $x_link(n,$net)
+            set x $x_link($net)
             set strap($net) [list [expr {$x - $half_link}] [expr {min($y(n,$net), $y(p,$net)) - $half_link}] \
                                   [expr {$x + $half_link}] [expr {max($y(n,$net), $y(p,$net)) + $half_link}]]
             paint_nm metal4 {*}$strap($net)

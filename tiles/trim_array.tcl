@@ -226,7 +226,6 @@ proc tiles::trim_array {name args} {
         # A metal4 bar runs over each row just above its units and takes the top plate of every active
         # unit; a spine left of the core joins the bars.
         set spine_x [expr {$x0 + $pitch_x - $far / 2}]
-        set spine_low {}
         set spine_high {}
         foreach {row box} $top_pads {
             lassign $box t1 - t3 t4
@@ -234,7 +233,6 @@ proc tiles::trim_array {name args} {
             paint_nm metal4 $t1 $t4 $t3 [expr {$bar_y + $bar}]
             set left [expr {$spine_x - [half_down $bar]}]
             paint_nm metal4 $left $bar_y [expr {$x0 + $columns * $pitch_x + $w}] [expr {$bar_y + $bar}]
-            lappend spine_low $bar_y
             lappend spine_high [expr {$bar_y + $bar}]
         }
         set spine [list [expr {$spine_x - [half_down $bar]}] $array_y1 [expr {$spine_x - [half_down $bar] + $bar}] \
