@@ -46,11 +46,13 @@ Extracted cells with wire resistance, from `signoff run signoff/tiles.toml` on c
 | effective input capacitance of one input, 1 ns ramp at tt | 18.7 fF, of which 10.8 fF is the devices | |
 | wiring capacitance of the extracted cell | 39.5 fF | |
 
-The spread misses its row by a factor of nine and stays open with three recorded attempts (`doc/attempts/pair_sigma_*.md`). The rising output follows the starved falling edge of the tap, about 1.3 mV/ps at mid-swing, and starts when the pfet turns on. On the schematic the pfet threshold mismatch alone gives 7.5 ps and the nfet's 0.3 ps. Reaching 1 ps would need about 84 um2 of pfet gate per inverter. The falling outputs follow the sharper rising edge of the tap, and their spread comes from the nfet.
+The input capacitance is the charge that input A draws over a 1 ns ramp from 0 to 1.2 V, divided by 1.2 V, with input B at ground and both outputs on 40 fF. It was taken at tt with an ngspice probe deck on the extracted pair of the same run; the deck is not in the repository.
+
+The spread misses its row by a factor of nine and stays open with three recorded attempts (`doc/attempts/pair_sigma_*.md`). The rising output follows the starved falling edge of the tap, about 1.3 mV/ps at mid-swing, and starts when the pfet turns on. A schematic probe of 24 samples a case, with the pair on a schematic delay cell at lock, gives 7.5 ps with the pfet threshold mismatch alone and 0.3 ps with the nfet's; that probe is not in the repository either. Reaching 1 ps would need about 84 um2 of pfet gate per inverter. The falling outputs follow the sharper rising edge of the tap, and their spread comes from the nfet.
 
 ## Load on the line
 
-Each input adds its 18.7 fF to a tap, about two thirds of the tap's own load. The bench `benches/tap_load.sp` measures the delay cell at full drive as in the delay bench, with the next cell and input A of a pair on its output (`signoff sim signoff/tiles.toml tap_load`, with `--corner ss_hot --at vdd=1.1` for the last column).
+Each input adds its 18.7 fF to a tap, about two thirds of the tap's own load. The bench `benches/tap_load.sp` measures the delay cell at full drive as in the delay bench, with the next cell and input A of a pair on its output (`signoff sim signoff/tiles.toml tap_load` on commit 5838756, with `--corner ss_hot --at vdd=1.1` for the last column).
 
 | Delay at full drive (ps) | tt | ss_hot | ff_cold | ss_hot, 1.1 V |
 |---|---|---|---|---|

@@ -35,4 +35,4 @@ The cell is 27.1 x 48.1 um. Magic extracts the 6 switches and 100 MIM units, of 
 
 ## Open
 
-The trimmed stage (doc/trimmed_stage.md) holds the array. On the extracted stage the lower bits switch less than their weight, because each bit's bottom plates reach their switch through tracks and a bus of about the same length for every bit, so the steps spread from 0.81 to 4.26 ps at tt. The rows that judge the steps wait for wiring in proportion to each bit's units, or for the plates the other way round. The measurement that the trim bench runs on its per-code delays, `benches/trim_steps.tcl`, is written and tested (`tests/trim_steps.test`).
+The trimmed stage (doc/trimmed_stage.md) holds the array. On the extracted stage the lower bits switch less than their weight, because each bit's bottom plates reach their switch through tracks and a bus of about the same length for every bit, so the steps spread from 0.81 to 4.26 ps at tt (trim bench on commit 67da682). The rows that judge the steps wait for wiring in proportion to each bit's units, or for the plates the other way round. The measurement that the trim bench runs on its per-code delays, `benches/trim_steps.tcl`, is written and tested (`tests/trim_steps.test`).

@@ -8,6 +8,6 @@ Run: as attempt 1, with the layout drawn by `tiles::inverter_pair` with `-nf 8` 
 |---|---|
 | sigma of t(outA) - t(outB), rising outputs | 4.74 ps |
 | offset without mismatch, worst corner | 0.109 ps |
-| effective input capacitance of one input | 37.7 fF |
+| effective input capacitance of one input, as in attempt 1 | 37.7 fF |
 
 Doubling the pfet area lowers the spread by about the square root of two, as expected from the threshold term, and it nearly doubles the load on the tap.
