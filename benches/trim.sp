@@ -9,6 +9,9 @@ xtrimbias vctrl vn_trim vdd 0 line_bias
 
 * The stage is driven by a delay cell that also drives the next cell of the line, and draws its own
 * bias from a second line bias. Its output carries 100 fF, the straps and the sampler clocks of a phase.
+* Every figure is taken on the second rising edge of the tap, one 250 MHz period after the start. On the
+* first edge the bottom plates of the bits that are off start from ground instead of from where the
+* last falling edge of the node left them, and their switches clamp them.
 vclock clock 0 pulse(0 {vdd} 0.2n 20p 20p 1.98n 4n)
 xfirst clock in vn vdd 0 delay_cell
 xdrive in tap vn vdd 0 delay_cell
@@ -23,7 +26,9 @@ vtrim4 trim4 0 0
 vtrim5 trim5 0 0
 
 .control
-set step = 5p
+* The sparse solver KLU runs the extracted array about twice as fast as the default.
+option klu
+set step = 20p
 set curve = trim_curve.txt
 shell rm -f $curve
 op
@@ -37,8 +42,8 @@ set supply = $&supply_now
 set control = 0.85
 foreach round 0 1 2
   alter vcontrol dc = $control
-  tran 10p 1.6n
-  meas tran drive_delay trig v(in) val=$half rise=1 targ v(tap) val=$half rise=1
+  tran $step 6n 0 $step
+  meas tran drive_delay trig v(in) val=$half rise=2 targ v(tap) val=$half rise=2
   let next = $control + (drive_delay*1e12 - 500)/1500
   set control = $&next
 end
@@ -51,8 +56,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     let level = (floor($code/2^$bit) - 2*floor($code/2^($bit + 1)))*$supply
     alter vtrim$bit dc = $&level
   end
-  tran $step 2.4n 0 $step
-  meas tran stage_delay trig v(tap) val=$half rise=1 targ v(out) val=$half rise=1
+  tran $step 7n 0 $step
+  meas tran stage_delay trig v(tap) val=$half rise=2 targ v(out) val=$half rise=2
   let stage_ps = stage_delay*1e12
   echo "$code $&stage_ps" >> $curve
 end
@@ -60,7 +65,7 @@ end
 * SUPPLY AT CODE 63
 * The second period of the clock is taken, after the stage has settled from its start.
 tran $step 8.4n 0 $step
-meas tran drive_delay trig v(in) val=$half rise=1 targ v(tap) val=$half rise=1
+meas tran drive_delay trig v(in) val=$half rise=2 targ v(tap) val=$half rise=2
 meas tran stage_current avg i(vstage) from=4.2n to=8.2n
 let drive_ps = drive_delay*1e12
 let supply_ua = -stage_current*1e6

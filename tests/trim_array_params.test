@@ -49,6 +49,27 @@ test switch_length_below {a switch L under 0.15 um stops} -body {
     check -switch_l 0.145
 } -returnCodes error -result {switch: nfet_01v8_lvt needs L of at least 0.15 um, got 0.145}
 
+# BALANCE
+test balance_bit_missing {a balance for a bit the array lacks stops} -body {
+    check -bits 3
+} -returnCodes error -result {balance names bit "3", but the array has bits 0 to 2}
+
+test balance_last_bit {a balance for the top bit passes} -body {
+    check -bits 6 -balance {5 1}
+} -result {}
+
+test balance_negative {a negative balance area stops} -body {
+    check -balance {2 -0.1}
+} -returnCodes error -result {balance area of bit 2 must be a number of um2 from 0 up, got "-0.1"}
+
+test balance_odd {a balance list that is not in pairs stops} -body {
+    check -balance {2 1 3}
+} -returnCodes error -result {balance must be pairs of a bit and an area in um2, got "2 1 3"}
+
+test balance_garbled {a garbled balance area stops} -body {
+    check -balance {2 1x}
+} -returnCodes error -result {balance area of bit 2 must be a number of um2 from 0 up, got "1x"}
+
 # PLACEMENT PLAN
 # Each bit k holds 2^k units and one unit is spare. Every bit from 1 up has its centroid at the centre
 # of the core, which is compared in doubled coordinates to stay in whole numbers.
@@ -116,12 +137,13 @@ set refusals {
     bits_nine {-bits 9}
     unit_width_below {-unit_w 0.995}
     switch_width_below {-switch_w 0.415}
+    balance_bit_missing {-bits 3}
 }
 magic_runs [list limits [format {
     set cases {
         default {}
-        one {-bits 1}
-        three {-bits 3}
+        one {-bits 1 -balance {}}
+        three {-bits 3 -balance {}}
         large_unit {-unit_w 1.5 -unit_l 1.2}
         least_switch {-switch_w 0.42}
         %s
@@ -176,6 +198,9 @@ test draw_unit_width_below {the drawing refuses a unit W just under the limit} -
 } -result {refused {}}
 test draw_switch_width_below {the drawing refuses a switch W just under the limit} -body {
     refused switch_width_below
+} -result {refused {}}
+test draw_balance_bit_missing {the drawing refuses a balance for a bit the array lacks} -body {
+    refused balance_bit_missing
 } -result {refused {}}
 
 cleanupTests

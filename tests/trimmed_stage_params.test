@@ -54,7 +54,7 @@ set refusals {
 magic_runs [list limits [format {
     set cases {
         default {}
-        least {-starve_w 0.42 -starve_nf 1 -switch_w 0.42 -switch_nf 1 -pull_w 0.42 -driver_wn 0.42 -driver_wp 0.42 -bits 1}
+        least {-starve_w 0.42 -starve_nf 1 -switch_w 0.42 -switch_nf 1 -pull_w 0.42 -driver_wn 0.42 -driver_wp 0.42 -bits 1 -balance {}}
         %s
     }
     foreach {key options} $cases {

@@ -1,11 +1,12 @@
 namespace eval tiles {
     variable trimmed_stage_defaults {
-        -starve_w 8    -starve_l 1     -starve_nf 6
+        -starve_w 16   -starve_l 1     -starve_nf 5
         -switch_w 4    -switch_l 0.15  -switch_nf 4
-        -pull_w 4      -pull_l 0.35
-        -driver_wn 4   -driver_ln 0.15
-        -driver_wp 8   -driver_lp 0.35
+        -pull_w 8      -pull_l 0.35
+        -driver_wn 4 -driver_ln 0.15
+        -driver_wp 4   -driver_lp 0.35
         -bits 6        -unit_w 1       -unit_l 1   -trim_w 0.5
+        -balance {2 2.4 3 10 4 34.7 5 64}
     }
 }
 
@@ -23,7 +24,8 @@ proc tiles::check_trimmed_stage {options} {
         }
     }
     check_trim_array [dict create -bits [dict get $options -bits] -unit_w [dict get $options -unit_w] \
-        -unit_l [dict get $options -unit_l] -switch_w [dict get $options -trim_w] -switch_l 0.15]
+        -unit_l [dict get $options -unit_l] -switch_w [dict get $options -trim_w] -switch_l 0.15 \
+        -balance [dict get $options -balance]]
 }
 
 # A stage starved on its falling edge: the input switch and the starving fingers pull the trimmed node
@@ -47,7 +49,7 @@ proc tiles::trimmed_stage {name args} {
         mos ${name}_dn nfet_01v8_lvt $driver_ln $driver_wn 1 -dummies 0
         mos ${name}_p1 pfet_01v8_lvt $pull_l $pull_w 1 -dummies 0
         mos ${name}_dp pfet_01v8_lvt $driver_lp $driver_wp 1 -dummies 0
-        set trim [trim_array ${name}_trim -bits $bits -unit_w $unit_w -unit_l $unit_l -switch_w $trim_w]
+        set trim [trim_array ${name}_trim -bits $bits -unit_w $unit_w -unit_l $unit_l -switch_w $trim_w -balance $balance]
 
         # RULES IN NM
         set gap [nm 1.2]
