@@ -34,7 +34,7 @@ First review
      - A MIM unit taken as 2 fF at every corner spreads a fixed-drive trim step 3 to 1 between ff_cold and ss_hot.
      - critical
      - The trimmed stage is starved from the DLL bias and every timing capacitor is MIM. Budgets use 2.65, 3.46 and 1.98 fF per unit.
-     - Not built yet: schematic trim sweep at three corners, the trim bench, and a hand check of the step from drawn areas.
+     - Rows ``stage_step_min`` and ``stage_step_max`` at tt, ss_hot and ff_cold on the extracted stage: 1.631 to 2.165, 2.044 to 3.135 and 1.126 to 1.507 ps. ``tests/trim_step.test`` holds the mean step at tt (1.909 ps) within 25 % of t_stage x C_unit x f / (m x C_stage) from drawn areas, the kit and the extracted node (1.792 ps).
    * - R5
      - Rounding errors of seven channels pile up in the ph4 to ph5 interval, about 4 ps worst over 40 samples.
      - critical
@@ -140,6 +140,16 @@ The first drawn delay cell was measured and the plan was changed where the measu
      - major
      - One stacked NMOS strip, two PMOS switch strips, dummies only at strip ends on the rails.
      - Row ``delay_devices``: 20 against at most 24.
+   * - V1
+     - A 1.15 ps mean step at ff_cold with the carry from 31 to 32 0.3 ps off the mean gives 0.85 ps, which fails the smallest-step row, and the removed-finger fault is then refused because the clean stage already fails.
+     - major
+     - The worst step is budgeted, not the mean: about 1.4 ps at ff_cold, 1.8 ps at tt and 2.4 ps at ss_hot. The drawn stage has means of 1.304, 1.910 and 2.678 ps and keeps its carry within 0.28 ps of the mean, so the smallest step stays above 1 ps.
+     - Row ``stage_step_min`` at every corner (1.126 ps at ff_cold); the removed-finger fault drives it to -0.22 to -0.13 ps and is caught.
+   * - V2
+     - A 1.8 ps step on a 2.65 fF unit needs about 0.9 mA on the trimmed edge, m of 13 to 16; applied to both edges it adds about 20 devices and a 120 fF input.
+     - major
+     - Only the trimmed edge is starved, through five 16/1 um fingers (m = 5: the delay cell's stage node carries about 112 fF, far more than the plan's 30 fF, so a smaller ratio gives the step). The stage input is about 57 fF.
+     - Row ``stage_devices``: 23 against at most 24. Row ``stage_supply``: out of reach at ss_hot (T4).
    * - V3
      - The bias adds a pole inside the DLL loop; with a slow bias diode the line settles past the lock window.
      - major
@@ -214,7 +224,7 @@ These cases came up while the matched inverter pair was drawn and measured. Figu
 Review after the trim array was drawn
 -------------------------------------
 
-These cases came up when the trim array and the trimmed stage were first extracted. No limit was changed, and the rows of the stage are not written yet.
+These cases came up when the trim array and the trimmed stage were first extracted and then redrawn. No limit was changed. Figures come from ``signoff run signoff/tiles.toml`` on commit 803f667 unless named otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -226,13 +236,28 @@ These cases came up when the trim array and the trimmed stage were first extract
      - Fix
      - Covered by
    * - T1
-     - Equal switch width per unit does not keep equal off-state fractions when the bottom-plate wiring of bit 0 is as long as that of bit 5. On the extracted stage at tt the steps spread from 0.81 ps, where bit 0 turns on, to 4.26 ps, at the carry into bit 4. In the extracted netlist of the sign-off run the net of bit 0 carries 3.1 fF to vss and 5.5 fF to the buses of bits 1 and 3 running beside it, against about 2 fF of its one unit.
+     - Equal switch width per unit does not keep equal off-state fractions when the bottom-plate wiring of bit 0 is as long as that of bit 5, and wires and plates of two bits that face each other couple them. On the first array the net of bit 0 carried 3.1 fF to vss and 5.5 fF to the buses of bits 1 and 3, against about 2.8 fF of its one unit. On the settled edge at tt (control at 0.85 V, three steps measured) the step from 15 to 16 was 9.64 ps and that from 62 to 63 0.42 ps.
      - critical
-     - Not made yet: short buses spaced or shielded from each other, wiring of each bit in proportion to its units, or the top plates on the switches and the bottom plates on the node.
-     - Not built yet: the rows stage_step_min and stage_step_max.
+     - Each run of the centre rows has its own switch in the gap between them; bits 4 and 5 take one lane each on opposite sides of a channel; bit 4 takes the outer rows, 1.5 um further from bit 5; the dummies sit on the node; balance plates even out the ground capacitance per unit (doc/trim_array.md).
+     - Rows ``stage_step_min`` and ``stage_step_max`` at every corner and at ss_hot with 1.1 V (2.005 to 3.474 ps there).
    * - T2
-     - The trim bench with two extracted line biases, three delay cells and the stage takes about 9.5 minutes a corner, about the whole trim share of the CI budget for one corner.
+     - The trim bench with two extracted line biases, three delay cells and the stage took about 9.5 minutes a corner.
      - major
-     - Not made yet: shorter transients per code and fewer extracted parts around the stage.
-     - Not built yet: the CI step with the trim rows.
+     - ngspice's KLU solver and a 20 ps step; a 2 ps step moves the steps at the carry and at bit 0 by 0.016 ps.
+     - ``tests/trim_step.test``, and the CI log's wall time of each step (about 3 minutes a corner in the sign-off run).
+   * - T3
+     - The bench measured the first edge after the operating point. The bottom plates of the bits that are off then start from ground, the node's fall pulls them below ground, and their switches clamp them, and the bits looked far more equal than they were: 0.81 to 4.26 ps on the first array, where its settled edge gave 9.64 ps from 15 to 16 and 0.42 ps from 62 to 63.
+     - critical
+     - The bench measures the second rising edge of a 250 MHz period, and its window runs to 7 ns so that ss_hot at 1.1 V still ends inside it.
+     - The trim bench as committed; the first array's settled figures come from a deck of the second edge at tt with the control at 0.85 V, run on the working tree before commit 803f667 and not kept.
+   * - T4
+     - At ss_hot each 1 x 1 um unit is 3.63 fF, so code 63 puts 229 fF of MIM on the node; charging the extracted node (about 284 fF) and the 100 fF load every 4 ns takes about 118 uA, over the 110 uA share before any short-circuit current. The plan's own table for that share sums to 111 uA.
+     - major
+     - None within the limit: a pull-up or driver small enough to meet it no longer restores the node or the output within the half period. The row stands open as out of reach.
+     - Row ``stage_supply``: 108.45, 123.63 and 95.20 uA at tt, ss_hot and ff_cold; doc/attempts/stage_supply_1.md to _3.md.
+   * - T5
+     - With a 1.5 um driver nfet the output had not finished falling at ss_hot with 1.1 V when the next edge came, and the steps turned negative from code 55 up.
+     - major
+     - The driver nfet stays at 4 um; its 4/0.35 um pfet is half the first driver's, which takes gate capacitance off the node.
+     - Row ``stage_range_low_supply``: 77.31 ps against at least 30 ps.
 

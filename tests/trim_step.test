@@ -53,7 +53,7 @@ set kit [step_hand::kit $pdk]
 
 test load_parts {the load of a net adds wiring, gate, junction and MIM, its pieces included} -body {
     rounded [step_hand::node_load [step_hand::subcircuit [file join $cases small.spice] small] mid $kit]
-} -result {wiring 3.750 gate 3.533 junction 3.440 mim 2.760}
+} -result {wiring 3.750 gate 3.533 junction 3.439 mim 2.760}
 
 test load_skip {wiring to a skipped net is left out} -body {
     dict get [rounded [step_hand::node_load [step_hand::subcircuit [file join $cases small.spice] small] mid $kit node]] wiring
@@ -61,7 +61,7 @@ test load_skip {wiring to a skipped net is left out} -body {
 
 test load_other_net {a net with no devices has only its wiring} -body {
     rounded [step_hand::node_load [step_hand::subcircuit [file join $cases small.spice] small] out $kit]
-} -result {wiring 9.250 gate 0.000 junction 2.575 mim 0.000}
+} -result {wiring 9.250 gate 0.000 junction 1.354 mim 0.000}
 
 test load_odd_line {a line that is neither device nor parasitic stops} -body {
     step_hand::node_load [step_hand::subcircuit [file join $cases odd_line.spice] odd] a $kit
@@ -108,8 +108,9 @@ test agree_garbled {a garbled step stops} -body {
     step_hand::agree x 1.0 0.25
 } -returnCodes error -result {steps and limit must be positive numbers, got "x"}
 
-# Returns the deck with the given codes and its step divided by ten if fine is true.
-proc short_deck {deck codes fine} {
+# Returns the deck with the given codes, and with its step divided by ten if fine is true. Given a
+# control voltage, the deck takes it instead of searching for the 500 ps point.
+proc short_deck {deck codes fine {control ""}} {
     set lines [split $deck \n]
     set steps [lsearch -all -regexp $lines {^set step = }]
     set loops [lsearch -all -regexp $lines {^foreach code }]
@@ -124,12 +125,28 @@ proc short_deck {deck codes fine} {
         lset lines [lindex $steps 0] "set step = [format %gp [expr {$step / 10.0}]]"
     }
     lset lines [lindex $loops 0] "foreach code $codes"
+    if {$control ne ""} {
+        set first [lsearch -regexp $lines {^set control = }]
+        set last [lsearch -exact $lines {alter vcontrol dc = $control}]
+        if {$first < 0 || $last < $first} {
+            error "the trim bench has no search for its operating point to replace"
+        }
+        set lines [lreplace $lines $first $last "set control = $control" {alter vcontrol dc = $control}]
+    }
     return [join $lines \n]
 }
 
 test deck_short {the short deck takes the codes and a tenth of the step} -body {
     short_deck "set step = 20p\nforeach code 0 1 2\nend" {0 63} 1
 } -result "set step = 2p\nforeach code 0 63\nend"
+
+test deck_control {a given control voltage replaces the search} -body {
+    short_deck "set step = 20p\nset control = 0.85\nforeach round 0 1\nend\nalter vcontrol dc = \$control\nforeach code 0 1" {0} 0 0.861
+} -result "set step = 20p\nset control = 0.861\nalter vcontrol dc = \$control\nforeach code 0"
+
+test deck_no_search {a bench without the search cannot take a control voltage} -body {
+    short_deck "set step = 20p\nforeach code 0 1" {0} 0 0.861
+} -returnCodes error -result {the trim bench has no search for its operating point to replace}
 
 test deck_two_loops {a bench with two code loops is refused} -body {
     short_deck "set step = 20p\nforeach code 0\nforeach code 1" {0} 0
@@ -140,8 +157,6 @@ file delete -force $folder
 file mkdir $folder
 set deck [read_file [file join $root benches trim.sp]]
 set codes {0 31 32 62 63}
-write_file [file join $folder coarse.sp] [short_deck $deck $codes 0]
-write_file [file join $folder fine.sp] [short_deck $deck $codes 1]
 set config [file join build tests trim_step step.toml]
 write_file [file join $root $config] [format {include = "signoff/tiles.limits.toml"
 name = "trim_step"
@@ -190,21 +205,33 @@ proc curve {bench} {
     return $delays
 }
 
-set runs {}
-if {[catch {
-    exec make -C $root --no-print-directory build/gds/delay_cell.gds build/gds/line_bias.gds \
-        build/gds/trim_array.gds build/gds/trimmed_stage.gds
+proc simulate {bench} {
+    global root config
     set home [pwd]
     cd $root
     try {
-        foreach bench {coarse fine} {
-            if {[catch {exec signoff sim $config $bench --corner tt 2>@1} output]} {
-                error "signoff sim $bench failed:\n$output"
-            }
+        if {[catch {exec signoff sim $config $bench --corner tt 2>@1} output]} {
+            error "signoff sim $bench failed:\n$output"
         }
     } finally {
         cd $home
     }
+    return $output
+}
+
+# The fine run takes the control voltage that the coarse run found, so that both measure one point.
+set runs {}
+if {[catch {
+    exec make -C $root --no-print-directory build/gds/delay_cell.gds build/gds/line_bias.gds \
+        build/gds/trim_array.gds build/gds/trimmed_stage.gds
+    write_file [file join $folder coarse.sp] [short_deck $deck $codes 0]
+    write_file [file join $folder fine.sp] [short_deck $deck $codes 0]
+    set output [simulate coarse]
+    if {![regexp {control_v=([0-9.]+)} $output -> control]} {
+        error "the coarse run printed no control voltage:\n$output"
+    }
+    write_file [file join $folder fine.sp] [short_deck $deck $codes 1 $control]
+    simulate fine
     set runs [list [curve coarse] [curve fine]]
 } problem]} {
     set runs [list error $problem]

@@ -13,7 +13,7 @@ The first release assembles from these primitives an 8-phase 250 MHz DLL with a 
 | delay_cell | layout/delay_cell.tcl | cells/delay_cell.spice | two inverters starved on the NMOS side, with MIM loads |
 | line_bias | layout/line_bias.tcl | cells/line_bias.spice | turns the DLL's control voltage into the starving bias vn |
 | inverter_pair | layout/inverter_pair.tcl | cells/inverter_pair.spice | two matched inverters A and B, interleaved D A B B A D, for the isolation buffers |
-| trim_array | layout/trim_array.tcl | cells/trim_array.spice | 6-bit binary MIM trim capacitor in a common-centroid grid with a dummy border, a switch per bit |
+| trim_array | layout/trim_array.tcl | cells/trim_array.spice | 6-bit binary MIM trim capacitor in a common-centroid grid with a dummy border, a switch per run of units for the low bits and per bit for the high ones |
 | trimmed_stage | layout/trimmed_stage.tcl | cells/trimmed_stage.spice | stage starved on its falling edge with the trim array on its node and an output driver |
 
 Datasheets are in doc/delay_cell.md, doc/line_bias.md, doc/inverter_pair.md, doc/trim_array.md and doc/trimmed_stage.md.
@@ -49,6 +49,6 @@ Every size is in um on the 5 nm grid. Each proc draws its own Magic cell, return
 | `tiles::delay_cell NAME ?options?` | the delay cell with its rings | `-pw_w 10 -pw_l 0.35 -n_w 8 -nw_l 0.15 -ns_l 1 -cap_w 1 -cap_l 1`; two starving fingers of at least 10 um2, ns_l at least 0.38, ns_l + nw_l at least 0.755 and at least 2 pw_l + 0.33, cap_l at most n_w, cap_w at most 2 ns_l + nw_l - 0.83 |
 | `tiles::line_bias NAME ?options?` | the line bias with its rings | `-in_w 0.63 -in_l 2 -warm_w 4.2 -warm_l 1 -mirror_w 28 -mirror_l 0.5 -mirror_ratio 2 -out_w 2.8 -out_l 1 -res_l 2.7`; mirror ratio a whole number from 1 to 8 |
 | `tiles::inverter_pair NAME ?options?` | two matched inverters in islands of two fingers, D A B B A D on each strip, with shields, equal wiring and their rings | `-wn 0.42 -ln 0.15 -wp 1.05 -lp 0.35 -nf 4`; W and L per finger, nf the fingers of each inverter on each strip, a multiple of 4 |
-| `tiles::trim_array NAME ?options?` | a binary array of MIM units, bit k holding 2^k, common-centroid with a dummy border, each bit switched to vss by an nfet, the switches in their ring | `-bits 6 -unit_w 1 -unit_l 1 -switch_w 0.5 -switch_l 0.15`; bits from 1 to 8, switch W per unit of each bit |
-| `tiles::trimmed_stage NAME ?options?` | the trimmed stage with its rings, its bars between them and a trim array beside it | `-starve_w 8 -starve_l 1 -starve_nf 6 -switch_w 4 -switch_l 0.15 -switch_nf 4 -pull_w 4 -pull_l 0.35 -driver_wn 4 -driver_ln 0.15 -driver_wp 8 -driver_lp 0.35`, and the trim array's `-bits -unit_w -unit_l` with `-trim_w` for its switch width per unit; drawn cleanly near the defaults only |
+| `tiles::trim_array NAME ?options?` | a binary array of MIM units, bit k holding 2^k, common-centroid with a dummy border, switched to vss by nfets in two rings, with balance plates that even out each bit's off-state capacitance | `-bits 6 -unit_w 1 -unit_l 1 -switch_w 0.5 -switch_l 0.15 -balance {2 2.4 3 10 4 34.7 5 64}`; bits from 1 to 8, switch W per unit of each bit, balance in um2 of plate per bit |
+| `tiles::trimmed_stage NAME ?options?` | the trimmed stage with its rings, its bars between them and a trim array beside it | `-starve_w 16 -starve_l 1 -starve_nf 5 -switch_w 4 -switch_l 0.15 -switch_nf 4 -pull_w 8 -pull_l 0.35 -driver_wn 4 -driver_ln 0.15 -driver_wp 4 -driver_lp 0.35`, and the trim array's `-bits -unit_w -unit_l -balance` with `-trim_w` for its switch width per unit; drawn cleanly near the defaults only |
 | `tiles::new_cell NAME`, `tiles::place INSTANCE CELL X Y ?ORIENT?`, `tiles::label PORT NET`, `tiles::write CELL GDS_FOLDER MAG_FOLDER` | assembly: open a cell, place a drawn cell (N, S, E, W, FN, FS), label a port box, write GDS and .mag | a name must be non-empty, hold no whitespace, and not be a cell that is still being drawn |

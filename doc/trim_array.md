@@ -30,18 +30,23 @@ The 64 units of the core form an 8 x 8 grid inside a border of 36 dummy units. T
 | trim0 to trim5 | metal2 | the bottom edge; bits 0 to 3 run down the channel, bits 4 and 5 below their switches |
 | vss | metal1 | the bottom side of the lower ring, joined to the centre ring by a metal2 line in the channel |
 
+The cell is 28.4 x 58.8 um. Magic extracts the 9 switches and 100 MIM units, of which LVS keeps the 63 active ones; the rc extraction took about 2 s (932 resistors and 113.9 fF of wiring in `signoff run signoff/tiles.toml` on commit 803f667).
+
 ## Balance
 
-The balance areas were set on the extracted array alone. An AC bench at 100 MHz (each bottom plate biased to 0.45 V through 1 Gohm, so that a floating plate has a defined DC point) gave the node capacitance at every code, and a lumped model of the extracted bit nets (each bit's units, its ground capacitance and its couplings to the other bits) reproduced those 64 values within 0.006 fF. The model was used to find the extra ground capacitance that each bit needed, and the plates were drawn, extracted and measured again. Neither the AC bench nor the model is part of the repository; the trim bench on the extracted stage is what the rows judge.
+The balance areas were set on the extracted array alone, on the working tree before commit 803f667. An AC bench at 100 MHz (each bottom plate biased to 0.45 V through 1 Gohm, so that a floating plate has a defined DC point) gave the node capacitance at every code, and a lumped model of the extracted bit nets (each bit's units, its ground capacitance and its couplings to the other bits) reproduced the 63 steps of each of the last three layouts below within 0.006 fF rms (0.09 fF for the one before them, whose dummies floated). The model was used to find the extra ground capacitance that each bit needed, and the plates were drawn, extracted and measured again. Neither the AC bench nor the model is part of the repository; the trim bench on the extracted stage is what the rows judge.
+
+Steps of the node capacitance over the 64 codes, from that AC bench, for the layouts that were tried in turn:
 
 | Layout | Smallest step / mean | Largest step / mean |
 |---|---|---|
-| switches in one row below the core, one bus per bit | 0.30 | 3.72 |
-| centre channel with one ring for the low bits | 0.02 | 1.86 |
-| one switch per run in the centre gap, bit 4 outermost, dummies on the node | 0.82 | 1.98 |
+| switches in one row below the core, one bus per bit (the layout of commit 3b71c65) | 0.30 | 3.74 |
+| a channel in the middle with one ring for the low bits, grounded lines between the lanes | -0.03 | 1.74 |
+| one switch per run in the centre gap, one lane per high bit, bit 4 outermost | 0.75 | 2.12 |
+| the same with the dummies on the node | 0.82 | 1.98 |
 | the same with bit 4's rows spread by 1.5 um | 0.83 | 1.56 |
 | the same with the balance plates of the defaults | 0.90 | 1.14 |
 
 ## Options
 
-`tiles::trim_array NAME ?-bits 6 -unit_w 1 -unit_l 1 -switch_w 0.5 -switch_l 0.15 -balance {2 2.4 3 10 4 34.7 5 64}?` draws the array. The number of bits is a whole number from 1 to 8; the core has 2^floor(bits/2) rows and 2^ceil(bits/2) columns. The unit must meet the kit's MIM width of 1.0 um, the switch width per unit and length meet the nfet rules of `tiles::mos`, and each bit named in `-balance` must exist. The balance areas of the defaults belong to the default sizes; another size needs its own.
+`tiles::trim_array NAME ?-bits 6 -unit_w 1 -unit_l 1 -switch_w 0.5 -switch_l 0.15 -balance {2 2.4 3 10 4 34.7 5 64}?` draws the array. The number of bits is a whole number from 1 to 8; the core has 2^floor(bits/2) rows and 2^ceil(bits/2) columns. The unit must meet the kit's MIM width of 1.0 um, the switch width per unit and length meet the nfet rules of `tiles::mos`, and each bit named in `-balance` must exist. The balance areas of the defaults belong to the default sizes; another size needs its own. Arrays of 1, 2, 3, 4, 5, 7 and 8 bits without balance plates were drawn and checked with Magic's own DRC only (clean, on the working tree of commit 803f667); only the 6-bit array has a schematic and is signed off.

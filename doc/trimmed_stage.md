@@ -1,6 +1,6 @@
 # Trimmed stage
 
-`trimmed_stage` delays one phase by a 6-bit code. A rising input turns on four input switches (4/0.15 um) in series with six starving fingers (8/1 um) on `vn`, which pull the trimmed node `x` down. The starving fingers are the delay cell's own finger, six of them against the two of a delay-cell stage, so m = 3. A plain pfet (4/0.35 um) pulls `x` up on the other edge. The trim array (doc/trim_array.md) hangs on `x`, and an inverter (4/0.15 um nfet, 8/0.35 um pfet) drives the output, whose rising edge is the trimmed edge. Each code adds its units to `x` and slows its fall.
+`trimmed_stage` delays one phase by a 6-bit code. A rising input turns on four input switches (4/0.15 um) in series with five starving fingers (16/1 um) on `vn`, which pull the trimmed node `x` down. A delay-cell stage starves through two fingers of 8/1 um, so the stage carries m = 5 times the delay cell's current on its trimmed edge, and its step follows the locked delay. A plain pfet (8/0.35 um) pulls `x` up on the other edge. The trim array (doc/trim_array.md) hangs on `x`, and an inverter (4/0.15 um nfet, 4/0.35 um pfet) drives the output, whose rising edge is the trimmed edge. Each code adds its units to `x` and slows its fall.
 
 The stage draws its bias from a second `line_bias` on the same control voltage, never from the one that feeds the line. The delay cell has no PMOS starving (N1 of the design review), so the stage has no `vp`.
 
@@ -11,33 +11,45 @@ The stage draws its bias from a second `line_bias` on the same control voltage, 
 | out | metal3 | right end of the output bar |
 | trim0 to trim5 | metal2 | bottom edge of the trim array |
 | vdd | metal1 | top side of the n+ ring |
-| vss | metal1 | bottom side of the p+ ring, joined to the ring of the trim switches |
+| vss | metal1 | bottom side of the p+ ring, joined to the lower ring of the trim switches |
 
-The nfets sit mirrored in one p+ ring, with dummies only at the ends of the starving strip, and the two pfets in an n+ ring above. Their drains and gates rise on metal2 to five metal3 bars between the rings, one per net, and the bar of `x` reaches the node spine of the array. The cell is 50.1 x 48.1 um. It holds 21 transistors, the 6 trim switches and 2 dummies included, and 63 active MIM units.
+The nfets sit mirrored in one p+ ring, with dummies only at the ends of the starving strip, and the two pfets in an n+ ring above. Their drains and gates rise on metal2 to five metal3 bars between the rings, one per net, and the bar of `x` reaches the node spine of the array. The stage holds 23 transistors, the 9 trim switches and 2 dummies included, and 63 active MIM units.
+
+| Quantity | Value |
+|---|---|
+| m, starving width of the trimmed edge over that of a delay-cell stage | 5 (80/1 um against 16/1 um) |
+| load on the output | 100 fF, the straps and the sampler clocks of one phase |
+| input capacitance | 16 um x 0.15 um of nfet gate and 8 um x 0.35 um of pfet gate, about 57 fF with overlap and wiring |
+| load on its bias `vn` | five 16/1 um gates, about 0.72 pF with wiring |
 
 ## Trim bench
 
-`benches/trim.sp` drives the stage from a delay cell that also drives the next cell of the line. Three fixed-slope steps of the control voltage bring the driving cell to 500 ps in the same run. Every code from 0 to 63 is then set with `alter` and the delay from the rising tap to the rising output is measured, with a 5 ps maximum step. The output carries 100 fF, the straps and sampler clocks of one phase. A last run at code 63 takes the stage's own supply current over one 4 ns period. `benches/trim_steps.tcl` reads the 64 delays and prints the smallest and largest step, the mean step, the step from 31 to 32, and the range from code 32 down to 0 and up to 63.
+`benches/trim.sp` drives the stage from a delay cell that also drives the next cell of the line. Three fixed-slope steps of the control voltage bring the driving cell to 500 ps in the same run. Every code from 0 to 63 is then set with `alter`, and the delay from the rising tap to the rising output is measured on the second rising edge of a 250 MHz clock, with a 20 ps maximum step. On the first edge after the operating point the bottom plates of the bits that are off start from ground rather than from where the last rise of the node left them; the node's fall then pulls them below ground and their switches clamp them, which made the first drawn array look far more even than it was. A last run at code 63 takes the stage's own supply current over the second 4 ns period. `benches/trim_steps.tcl` reads the 64 delays and prints the smallest and largest step, the mean step, the step from 31 to 32, and the range from code 32 down to 0 and up to 63. The deck selects ngspice's KLU solver, which runs the extracted array about twice as fast.
 
-## Results so far
+`tests/trim_step.test` runs the bench at tt for codes 0, 31, 32, 62 and 63, once as written and once with a 2 ps step, and compares the steps at the carry into bit 5 and at bit 0 (they must agree within 0.1 ps). It also compares the mean step with the estimate t_stage x C_unit x f / (m x C_stage) of `benches/step_hand.tcl`. The drawn delay cell starves only its first inverter on a rising edge, so t_stage is the whole locked cell delay of 500 ps and C_stage the load of that first node: its extracted wiring, the gates of the second inverter from their drawn areas and the kit's oxide, its drain junctions and its MIM unit. C_unit comes from the unit's drawn area and the kit's MIM values at tt, and f = C_unit / (C_unit + C_off) is the share of a unit that a bit gains when its switch closes, with C_off the extracted ground capacitance of bit 5's plates and switch drain per unit.
 
-At tt, from `signoff sim signoff/tiles.toml trim --corner tt` on commit 67da682, with `--schematic` for the first column and on the cells extracted with wire resistance for the second:
+## Results
 
-| Figure | Schematic | Extracted | Row to come |
-|---|---|---|---|
-| smallest step (ps) | 2.04 | 0.81, from 62 to 63 | at least 1 |
-| largest step (ps) | 2.58 | 4.26, from 15 to 16 | at most 4 |
-| mean step (ps) | 2.46 | 2.08 | |
-| step from 31 to 32 (ps) | 2.30 | 3.83 | |
-| range down to code 0 and up to 63 (ps) | 77.4, 77.8 | 68.3, 62.9 | at least 30 |
-| supply current at code 63 (uA) | 89.3 | 100.8 | at most 110 |
+From `signoff run signoff/tiles.toml` on commit 803f667, on the cells extracted with wire resistance. The figures of the rows are the sign-off's; the others are printed by the same runs of the trim bench.
 
-The extracted steps miss both step rows. The small steps come where bit 0 turns on and the large ones at each carry into bits 3, 4 and 5. The bottom plates of each bit reach their switch through tracks and a bus that are about as long for bit 0 as for bit 5. In the extracted netlist of the sign-off run the net of bit 0 carries 3.1 fF to vss and 5.5 fF to the buses of bits 1 and 3 beside it, against about 2 fF of its unit. With its switch off a bit keeps the fraction C_wire / (C_wire + 2^k C_unit) of its units, which is large for bit 0 and small for bit 5. The lower bits therefore switch less than their weight. The switch width per unit is equal for every bit, as planned, but the wiring is not.
+| Figure | tt | ss_hot | ff_cold | ss_hot, 1.1 V | Limit |
+|---|---|---|---|---|---|
+| smallest step (ps) | 1.631 | 2.044 | 1.126 | 2.005 | at least 1 |
+| largest step (ps) | 2.165 | 3.135 | 1.507 | 3.474 | at most 4 |
+| mean step (ps) | 1.910 | 2.678 | 1.304 | 2.831 | |
+| step from 31 to 32 (ps) | 2.005 | 2.957 | 1.266 | 3.163 | |
+| range from code 32 down to 0 (ps) | 63.96 | 93.31 | 43.22 | 101.07 | |
+| range from code 32 up to 63 (ps) | 56.34 | 75.44 | 38.92 | 77.31 | at least 30 |
+| supply current at code 63 (uA) | 108.45 | 123.63 | 95.20 | 111.79 | at most 110 |
+| driving cell at the found control voltage (ps) | 499.5 | 500.3 | 510.4 | 509.9 | |
 
-One extracted run of the bench took about 9.5 minutes at one corner on this machine, most of it in the 64 transients of the two extracted line biases, three delay cells and the stage.
+The smallest step comes at code 62 to 63 in every corner. The steps shrink with the code: the mean of the first eight steps against that of the last eight is 2.06 and 1.77 ps at tt, 3.04 and 2.24 ps at ss_hot, and 1.38 and 1.24 ps at ff_cold. A larger node falls for longer, and what speeds up its later fall (the recovery of the stage's bias after the kick of its falling node, or the input switches' full turn-on) was not isolated. The supply row is missed at ss_hot and stands as out of reach: the node and the output load alone need about 118 uA there (doc/attempts/stage_supply_1.md). At ff_cold the three search steps left the driving cell at 510 ps, 2 % slow, and at ss_hot with 1.1 V the control stood at 0.999 V, where the line barely reaches 500 ps.
+
+The extracted stage holds 23 transistors. The removed-finger fault (one unit of bit 5 deleted) drives the smallest step to between -0.22 and -0.13 ps at the three corners of the same run, and the row stage_step_min catches it. In `tests/trim_step.test` (run on the same commit) a 2 ps step moved the steps from 31 to 32 and from 62 to 63 by 0.016 ps each, and the mean step at tt, 1.909 ps, lay 6.5 % above the estimate of 1.792 ps (C_stage 112.2 fF, C_unit 2.76 fF, C_off 1.03 fF per unit, m = 5, t_stage 500 ps).
+
+Each corner of the trim bench took about 3 minutes in the sign-off run, about 24,000 time steps of the two extracted line biases, three delay cells and the stage. The rc extraction took about 2 s for the array and 3 s for the stage in `signoff run --only pex` on a configuration of those cells.
 
 ## Open
 
-- The rows stage_step_min, stage_step_max, stage_range, stage_range_low_supply, stage_supply and stage_devices are not written yet, nor the planted fault that removes a unit of bit 5. They wait for an array whose bits keep equal off-state fractions. Two ways are open: bottom-plate wiring in proportion to each bit's units, or the top plates on the switches and the bottom plates on the node, away from the substrate.
-- The bench's cost must come down before it runs at four corners in CI.
 - `tiles::trimmed_stage` draws cleanly near its defaults. Drawn with one trim bit and the smallest devices, signoff's DRC found metal2 and metal3 spacing errors and metal3 bars too close to the MIM units, which the option checks do not yet refuse.
+- The stage's input capacitance, about 57 fF from the drawn gate areas and the extracted wiring (`benches/step_hand.tcl` on the extracted netlist), is above the plan's 40 fF. The isolation buffer that drives it is the inverter pair of doc/inverter_pair.md, whose load the DLL must budget.
