@@ -1,13 +1,18 @@
 namespace eval step_hand {}
 
-# A number given in a kit file as "name = value" or "name = {value*...}", first occurrence.
-proc step_hand::kit_value {path name} {
+proc step_hand::read_text {path what} {
     if {![file readable $path]} {
-        error "no kit file at $path"
+        error "no $what at $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# A number given in a kit file as "name = value" or "name = {value*...}", first occurrence.
+proc step_hand::kit_value {path name} {
+    set text [read_text $path "kit file"]
     set pattern [string map [list NAME $name] {[\s+]NAME\s*=\s*\x7b?\s*([-+0-9.eE]+)}]
     if {![regexp -nocase $pattern $text -> value]} {
         error "no $name in $path"
@@ -38,12 +43,7 @@ proc step_hand::kit {pdk} {
 
 # Lines of one subcircuit of a netlist, continuation lines joined.
 proc step_hand::subcircuit {path name} {
-    if {![file readable $path]} {
-        error "no netlist at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path netlist]
     set lines {}
     foreach line [split $text \n] {
         if {[string index $line 0] eq "+" && [llength $lines]} {

@@ -11,7 +11,7 @@ xtrimbias vctrl vn_trim vdd 0 line_bias
 * bias from a second line bias. Its output carries 100 fF, the straps and the sampler clocks of a phase.
 * Every figure is taken on the second rising edge of the tap, one 250 MHz period after the start. On the
 * first edge the bottom plates of the bits that are off start from ground instead of from where the
-* last falling edge of the node left them, and their switches clamp them.
+* last rise of the node left them, and their switches clamp them.
 vclock clock 0 pulse(0 {vdd} 0.2n 20p 20p 1.98n 4n)
 xfirst clock in vn vdd 0 delay_cell
 xdrive in tap vn vdd 0 delay_cell

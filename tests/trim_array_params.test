@@ -143,7 +143,12 @@ magic_runs [list limits [format {
     set cases {
         default {}
         one {-bits 1 -balance {}}
+        two {-bits 2 -balance {}}
         three {-bits 3 -balance {}}
+        four {-bits 4 -balance {}}
+        five {-bits 5 -balance {}}
+        seven {-bits 7 -balance {}}
+        eight {-bits 8 -balance {}}
         large_unit {-unit_w 1.5 -unit_l 1.2}
         least_switch {-switch_w 0.42}
         %s
@@ -182,7 +187,12 @@ proc refused {key} {
 
 test draw_default {the default array draws} -body {drawn default} -result drawn
 test draw_one {an array of one bit draws} -body {drawn one} -result drawn
-test draw_three {an array of three bits draws} -body {drawn three} -result drawn
+test draw_two {an array of two bits draws} -body {drawn two} -result drawn
+test draw_three {an array of three bits draws, with switches of both centre rows sharing columns} -body {drawn three} -result drawn
+test draw_four {an array of four bits draws} -body {drawn four} -result drawn
+test draw_five {an array of five bits draws} -body {drawn five} -result drawn
+test draw_seven {an array of seven bits draws} -body {drawn seven} -result drawn
+test draw_eight {an array of eight bits draws} -body {drawn eight} -result drawn
 test draw_large_unit {an array of larger units draws} -body {drawn large_unit} -result drawn
 test draw_least_switch {an array with the narrowest switch draws} -body {drawn least_switch} -result drawn
 

@@ -170,7 +170,6 @@ proc tiles::trim_array {name args} {
         set track_drop [expr {[via_box via1] + [rule_nm met2.space]}]
         set ring_band [expr {[rule_nm ring.space] + [rule_nm ring.width]}]
         set island_gap [expr {[rule_nm diff.space] + 2 * [rule_nm strap.width]}]
-        set margin [rule_nm met2.space]
         set rule_m2w [rule_nm met2.width]
         set tab_gap [nm 0.3]
         set share_offset [nm 0.45]

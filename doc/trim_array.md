@@ -49,4 +49,4 @@ Steps of the node capacitance over the 64 codes, from that AC bench, for the lay
 
 ## Options
 
-`tiles::trim_array NAME ?-bits 6 -unit_w 1 -unit_l 1 -switch_w 0.5 -switch_l 0.15 -balance {2 2.4 3 10 4 34.7 5 64}?` draws the array. The number of bits is a whole number from 1 to 8; the core has 2^floor(bits/2) rows and 2^ceil(bits/2) columns. The unit must meet the kit's MIM width of 1.0 um, the switch width per unit and length meet the nfet rules of `tiles::mos`, and each bit named in `-balance` must exist. The balance areas of the defaults belong to the default sizes; another size needs its own. Arrays of 1, 2, 3, 4, 5, 7 and 8 bits without balance plates were drawn and checked with Magic's own DRC only (clean, on the working tree of commit 803f667); only the 6-bit array has a schematic and is signed off.
+`tiles::trim_array NAME ?-bits 6 -unit_w 1 -unit_l 1 -switch_w 0.5 -switch_l 0.15 -balance {2 2.4 3 10 4 34.7 5 64}?` draws the array. The number of bits is a whole number from 1 to 8; the core has 2^floor(bits/2) rows and 2^ceil(bits/2) columns. The unit must meet the kit's MIM width of 1.0 um, the switch width per unit and length meet the nfet rules of `tiles::mos`, and each bit named in `-balance` must exist. The balance areas of the defaults belong to the default sizes; another size needs its own. Arrays of 1, 2, 3, 4, 5, 7 and 8 bits without balance plates draw (`tests/trim_array_params.test`) and were clean in Magic's DRC, and those of 1, 3, 4 and 8 bits also in `signoff run --only drc`, on the working tree after commit 43d1f82. Only the 6-bit array has a schematic, so only it is checked by LVS and signed off.
