@@ -17,7 +17,7 @@ The 64 units of the core form an 8 x 8 grid inside a border of 36 dummy units. T
 | 2, 1 | bit 5 |
 | 0 | bit 4 |
 
-- Units are 2.48 um apart in a row and 2.785 um apart between rows. A MIM must keep 1.34 um from any bottom plate other than its own (capm.11 of the kit's Magic deck). The rows of bit 4 stand 1.5 um further from those of bit 5, which weakens the coupling of their plates.
+- Units are 2.48 um apart in a row and 2.785 um apart between rows, except across the channel and the centre gap. A MIM must keep 1.34 um from any bottom plate other than its own (capm.11 of the kit's Magic deck). The rows of bit 4 stand 1.5 um further from those of bit 5, which weakens the coupling of their plates.
 - A channel runs down the middle of the core between columns 3 and 4. Units of one owner side by side in a half row share one bottom plate.
 - Bits 0 to 3 lie in the two centre rows. Each of their runs has its own switch, placed in the gap between the two rows right at the run and joined to it by a via tab of one unit. The lower row's switches are turned over so that all gates face a band of four gate lines in the middle of the gap, and one p+ ring holds all seven switches. Bit 1, 2 and 3 each have one run in each row, so their switches come in two halves of equal width.
 - Bits 4 and 5 fill whole half rows. Each half row drops from a tab at its channel end to a track under the row, which runs to the bit's lane in the channel. Bit 5 has its lane on the left and bit 4 on the right, so no two lanes run side by side. The lanes run down to the two remote switches below the core, in a second p+ ring.

@@ -26,7 +26,7 @@ The nfets sit mirrored in one p+ ring, with dummies only at the ends of the star
 
 `benches/trim.sp` drives the stage from a delay cell that also drives the next cell of the line. Three fixed-slope steps of the control voltage bring the driving cell to 500 ps in the same run. Every code from 0 to 63 is then set with `alter`, and the delay from the rising tap to the rising output is measured on the second rising edge of a 250 MHz clock, with a 20 ps maximum step. On the first edge after the operating point the bottom plates of the bits that are off start from ground rather than from where the last rise of the node left them; the node's fall then pulls them below ground and their switches clamp them, which made the first drawn array look far more even than it was. A last run at code 63 takes the stage's own supply current over the second 4 ns period. `benches/trim_steps.tcl` reads the 64 delays and prints the smallest and largest step, the mean step, the step from 31 to 32, and the range from code 32 down to 0 and up to 63. The deck selects ngspice's KLU solver, which runs the extracted array about twice as fast.
 
-`tests/trim_step.test` runs the bench at tt for codes 0, 31, 32, 62 and 63, once as written and once with a 2 ps step, and compares the steps at the carry into bit 5 and at bit 0 (they must agree within 0.1 ps). It also compares the mean step with the estimate t_stage x C_unit x f / (m x C_stage) of `benches/step_hand.tcl`. The drawn delay cell starves only its first inverter on a rising edge, so t_stage is the whole locked cell delay of 500 ps and C_stage the load of that first node: its extracted wiring, the gates of the second inverter from their drawn areas and the kit's oxide, its drain junctions and its MIM unit. C_unit comes from the unit's drawn area and the kit's MIM values at tt, and f = C_unit / (C_unit + C_off) is the share of a unit that a bit gains when its switch closes, with C_off the extracted ground capacitance of bit 5's plates and switch drain per unit.
+`tests/trim_step.test` runs the bench at tt for codes 0, 31, 32, 62 and 63, once as written and once with a 2 ps step at the control voltage that the first run found, and compares the steps at the carry into bit 5 and at bit 0 (they must agree within 0.1 ps). It also compares the mean step with the estimate t_stage x C_unit x f / (m x C_stage) of `benches/step_hand.tcl`. The drawn delay cell starves only its first inverter on a rising edge, so t_stage is the whole locked cell delay of 500 ps and C_stage the load of that first node: its extracted wiring, the gates of the second inverter from their drawn areas and the kit's oxide, its drain junctions and its MIM unit. C_unit comes from the unit's drawn area and the kit's MIM values at tt, and f = C_unit / (C_unit + C_off) is the share of a unit that a bit gains when its switch closes, with C_off the extracted ground capacitance of bit 5's plates and switch drain per unit.
 
 ## Results
 
