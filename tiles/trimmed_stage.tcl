@@ -3,11 +3,12 @@ namespace eval tiles {
         -starve_w 16   -starve_l 1     -starve_nf 5
         -switch_w 4    -switch_l 0.15  -switch_nf 4
         -pull_w 8      -pull_l 0.35
-        -driver_wn 4 -driver_ln 0.15
+        -driver_wn 4   -driver_ln 0.15
         -driver_wp 4   -driver_lp 0.35
         -bits 6        -unit_w 1       -unit_l 1   -trim_w 0.5
-        -balance {2 2.4 3 10 4 34.7 5 64}
     }
+    # the array's own balance, which belongs to its default sizes
+    dict set trimmed_stage_defaults -balance [dict get $::tiles::trim_array_defaults -balance]
 }
 
 proc tiles::check_trimmed_stage {options} {
