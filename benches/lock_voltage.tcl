@@ -91,25 +91,29 @@ proc lock_voltage::delay_at {rows control column} {
     error "control voltage $control V lies outside the delay curve"
 }
 
-proc lock_voltage::report {path} {
-    set rows [read_curve $path]
-    set lock [crossing $rows]
-    set excess [expr {[delay_at $rows $lock 2] - [delay_at $rows $lock 1]}]
+# The lock point is taken on the falling edges, which the DLL locks; the rising curve gives the
+# difference between the two edges at that point and the first cell's excess.
+proc lock_voltage::report {rise_path fall_path} {
+    set rise [read_curve $rise_path]
+    set fall [read_curve $fall_path]
+    set lock [crossing $fall]
     puts [format "vctrl_lock_v = %.4f" $lock]
-    puts [format "vn_lock_v = %.4f" [delay_at $rows $lock 3]]
-    puts [format "bias_lock_ua = %.2f" [delay_at $rows $lock 4]]
-    puts [format "slope_ps_mv = %.3f" [slope $rows]]
-    puts [format "edge_excess_ps = %.2f" $excess]
+    puts [format "vn_lock_v = %.4f" [delay_at $fall $lock 3]]
+    puts [format "bias_lock_ua = %.2f" [delay_at $fall $lock 4]]
+    puts [format "slope_ps_mv = %.3f" [slope $fall]]
+    puts [format "edge_excess_ps = %.2f" [expr {[delay_at $rise $lock 2] - [delay_at $rise $lock 1]}]]
+    puts [format "edge_excess_fall_ps = %.2f" [expr {[delay_at $fall $lock 2] - [delay_at $fall $lock 1]}]]
+    puts [format "edge_skew_ps = %.2f" [expr {[delay_at $fall $lock 2] - [delay_at $rise $lock 2]}]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {[catch {
-        if {[llength $argv] == 1} {
-            lock_voltage::report [lindex $argv 0]
-        } elseif {[info exists env(SIGNOFF_DIR)]} {
-            lock_voltage::report [file join $env(SIGNOFF_DIR) delay_curve.txt]
+        if {[llength $argv] == 2} {
+            lock_voltage::report {*}$argv
+        } elseif {[llength $argv] == 0 && [info exists env(SIGNOFF_DIR)]} {
+            lock_voltage::report [file join $env(SIGNOFF_DIR) delay_curve.txt] [file join $env(SIGNOFF_DIR) fall_curve.txt]
         } else {
-            error "usage: tclsh lock_voltage.tcl ?curve?, or set SIGNOFF_DIR"
+            error "usage: tclsh lock_voltage.tcl ?rising_curve falling_curve?, or set SIGNOFF_DIR"
         }
     } problem]} {
         puts stderr "lock_voltage: $problem"

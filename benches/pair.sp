@@ -7,8 +7,9 @@ vcontrol vctrl 0 0.85
 xbias vctrl vn bias_vdd 0 line_bias
 
 * The tap is a delay cell output, loaded by the next cell of the line as well as by the pair. Each
-* output carries the 40 fF input of a trimmed stage.
-vclock clock 0 pulse(0 {vdd} 0.2n 20p 20p 1n 4n)
+* output carries the 40 fF input of a trimmed stage. The clock starts high, so each period begins with
+* the falling edge that the DLL locks.
+vclock clock 0 pulse({vdd} 0 0.2n 20p 20p 1.98n 4n)
 xfirst clock in vn vdd 0 delay_cell
 xdrive in tap vn vdd 0 delay_cell
 xnext tap tail vn vdd 0 delay_cell
@@ -20,28 +21,51 @@ cloadb outb 0 40f
 set step = 5p
 op
 let half_now = v(vdd)/2
+let high_now = 0.8*v(vdd)
+let low_now = 0.2*v(vdd)
 set half = $&half_now
+set high = $&high_now
+set low = $&low_now
 
 * OPERATING POINT
-* Three steps at a fixed slope of 1.5 ps per mV bring the driving cell near 500 ps, as the loop would.
+* The line bias is still settling over the first periods, so every edge is taken in the second. The
+* search keeps its own step when the edges are run with a finer one.
+set search_from = in
+set search_to = tap
+set search_cells = 1
+set search_stop = 7n
+set search_step = 5p
+set search_edge_count = 2
 set control = 0.85
-foreach round 0 1 2
-  alter vcontrol dc = $control
-  tran 10p 1.6n
-  meas tran drive_delay trig v(in) val=$half rise=1 targ v(tap) val=$half rise=1
-  let next = $control + (drive_delay*1e12 - 500)/1500
-  set control = $&next
-end
+set search_slope = 1.5
+.include operating_point.ctl
 
 * EDGES
-alter vcontrol dc = $control
-tran $step 3.5n 0 $step
-meas tran drive_delay trig v(in) val=$half rise=1 targ v(tap) val=$half rise=1
-meas tran rise_a trig v(tap) val=$half fall=1 targ v(outa) val=$half rise=1
-meas tran rise_b trig v(tap) val=$half fall=1 targ v(outb) val=$half rise=1
-meas tran fall_a trig v(tap) val=$half rise=1 targ v(outa) val=$half fall=1
-meas tran fall_b trig v(tap) val=$half rise=1 targ v(outb) val=$half fall=1
-meas tran tap_fall trig v(tap) val=0.96 fall=1 targ v(tap) val=0.24 fall=1
+tran $step 8n 0 $step
+meas tran clock_fall when v(clock)=$half fall=2
+meas tran in_fall when v(in)=$half fall=2
+meas tran in_rise when v(in)=$half rise=2
+set clock_fall_at = $&clock_fall
+set in_fall_at = $&in_fall
+set in_rise_at = $&in_rise
+meas tran tap_rise when v(tap)=$half rise=1 td=$in_rise_at
+meas tran tap_fall_edge when v(tap)=$half fall=1 td=$in_fall_at
+set tap_rise_at = $&tap_rise
+set tap_fall_at = $&tap_fall_edge
+meas tran outa_rise when v(outa)=$half rise=1 td=$tap_fall_at
+meas tran outb_rise when v(outb)=$half rise=1 td=$tap_fall_at
+meas tran outa_fall when v(outa)=$half fall=1 td=$tap_rise_at
+meas tran outb_fall when v(outb)=$half fall=1 td=$tap_rise_at
+meas tran tap_high when v(tap)=$high fall=1 td=$clock_fall_at
+meas tran tap_low when v(tap)=$low fall=1 td=$clock_fall_at
+
+* FIGURES
+let drive_delay = tap_fall_edge - in_fall
+let rise_a = outa_rise - tap_fall_edge
+let rise_b = outb_rise - tap_fall_edge
+let fall_a = outa_fall - tap_rise
+let fall_b = outb_fall - tap_rise
+let tap_fall = tap_low - tap_high
 let drive_ps = drive_delay*1e12
 let rise_ps = rise_a*1e12
 let fall_ps = fall_a*1e12
@@ -49,6 +73,12 @@ let skew_ps = (rise_a - rise_b)*1e12
 let offset_ps = abs(skew_ps)
 let fall_skew_ps = (fall_a - fall_b)*1e12
 let tap_fall_ps = tap_fall*1e12
+echo "drive_delay = $&drive_delay"
+echo "rise_a = $&rise_a"
+echo "rise_b = $&rise_b"
+echo "fall_a = $&fall_a"
+echo "fall_b = $&fall_b"
+echo "tap_fall = $&tap_fall"
 echo "control_v = $control"
 echo "drive_ps = $&drive_ps"
 echo "rise_ps = $&rise_ps"

@@ -147,11 +147,13 @@ proc step_hand::node_load {body net kit {skip {}}} {
     return $load
 }
 
-# Sum of W/L of the transistors whose gate is the given net, in a schematic subcircuit.
-proc step_hand::strength {body gate_net} {
+# Sum of W/L of the transistors whose gate is the given net and whose model matches kind, in a
+# schematic subcircuit.
+proc step_hand::strength {body gate_net {kind *}} {
     set total 0.0
     foreach words $body {
-        if {[string match -nocase x* [lindex $words 0]] && [lindex $words 2] eq $gate_net} {
+        if {[string match -nocase x* [lindex $words 0]] && [lindex $words 2] eq $gate_net &&
+                [string match $kind [lsearch -inline -regexp $words {^sky130_fd_pr__}]]} {
             set parameters [dict create]
             foreach word $words {
                 if {[regexp {^([A-Za-z]+)=([-+0-9.eE]+)$} $word -> key value]} {
@@ -167,11 +169,23 @@ proc step_hand::strength {body gate_net} {
     return $total
 }
 
-# The estimate of the mean trim step in ps: t_stage x C_unit x f / (m x C_stage). The drawn delay
-# cell starves only the first of its two inverters on a rising edge, so t_stage is the whole locked
-# cell delay; C_stage is the load of that first node; f is the share of a unit that a bit gains when
-# its switch closes, C_unit / (C_unit + C_off), with C_off the ground capacitance of bit 5's plates
-# and switch drain per unit.
+# W/L of a switch and a starving device in series, each given as its own sum of W/L.
+proc step_hand::series {switch starving} {
+    foreach value [list $switch $starving] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "a strength must be a positive number, got \"$value\""
+        }
+    }
+    return [expr {1.0 / (1.0 / $switch + 1.0 / $starving)}]
+}
+
+# The estimate of the mean trim step in ps: t_stage x C_unit x f / (m x C_stage). The loop locks the
+# falling edge of a tap, which the second inverter of the delay cell starves, so C_stage is the tap's
+# load and t_stage the time that the locked starving current takes to bring it from the supply to half
+# of it; m is the strength of the stage's switches and starving fingers in series over that of the
+# inverter's, because both stacks start their ramp with the switch far from fully on. f is the share of a unit that a bit
+# gains when its switch closes, C_unit / (C_unit + C_off), with C_off the ground capacitance of bit 5's
+# plates and switch drain per unit.
 proc step_hand::estimate {t_stage c_unit c_off m c_stage} {
     foreach value [list $t_stage $c_unit $m $c_stage] {
         if {![string is double -strict $value] || $value <= 0} {

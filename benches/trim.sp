@@ -7,16 +7,20 @@ vcontrol vctrl 0 0.85
 xbias vctrl vn vdd 0 line_bias
 xtrimbias vctrl vn_trim vdd 0 line_bias
 
-* The stage is driven by a delay cell that also drives the next cell of the line, and draws its own
-* bias from a second line bias. Its output carries 100 fF, the straps and the sampler clocks of a phase.
-* Every figure is taken on the second rising edge of the tap, one 250 MHz period after the start. On the
-* first edge the bottom plates of the bits that are off start from ground instead of from where the
+* The tap drives the next cell of the line and input A of a pair, whose output A drives the stage as
+* in the DLL. Input B sits low and its output carries 40 fF. The stage draws its own bias from a second
+* line bias, and its output carries 100 fF, the straps and the sampler clocks of a phase. The clock
+* starts high, so each period begins with the falling edge of the tap, on which the stage's output rises.
+* Every figure is taken on the second falling edge of the tap, one 250 MHz period after the start. On
+* the first edge the bottom plates of the bits that are off start from ground instead of from where the
 * last rise of the node left them, and their switches clamp them.
-vclock clock 0 pulse(0 {vdd} 0.2n 20p 20p 1.98n 4n)
+vclock clock 0 pulse({vdd} 0 0.2n 20p 20p 1.98n 4n)
 xfirst clock in vn vdd 0 delay_cell
 xdrive in tap vn vdd 0 delay_cell
 xnext tap tail vn vdd 0 delay_cell
-xdut tap out vn_trim trim0 trim1 trim2 trim3 trim4 trim5 vdd_stage 0 trimmed_stage
+xpair tap 0 stage_in spare vdd 0 inverter_pair
+cspare spare 0 40f
+xdut stage_in out vn_trim trim0 trim1 trim2 trim3 trim4 trim5 vdd_stage 0 trimmed_stage
 cload out 0 100f
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
@@ -35,19 +39,22 @@ op
 let half_now = v(vdd)/2
 let supply_now = v(vdd)
 set half = $&half_now
+let high_now = 0.8*v(vdd)
+let low_now = 0.2*v(vdd)
+set high = $&high_now
+set low = $&low_now
 set supply = $&supply_now
 
 * OPERATING POINT
-* Three steps at a fixed slope of 1.5 ps per mV bring the driving cell near 500 ps, as the loop would.
+set search_from = in
+set search_to = tap
+set search_cells = 1
+set search_stop = 7n
+set search_step = $step
+set search_edge_count = 2
 set control = 0.85
-foreach round 0 1 2
-  alter vcontrol dc = $control
-  tran $step 6n 0 $step
-  meas tran drive_delay trig v(in) val=$half rise=2 targ v(tap) val=$half rise=2
-  let next = $control + (drive_delay*1e12 - 500)/1500
-  set control = $&next
-end
-alter vcontrol dc = $control
+set search_slope = 1.5
+.include operating_point.ctl
 
 * CODES
 * Bit k of the code sets trim k to the supply or to ground.
@@ -57,20 +64,35 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     alter vtrim$bit dc = $&level
   end
   tran $step 7n 0 $step
-  meas tran stage_delay trig v(tap) val=$half rise=2 targ v(out) val=$half rise=2
+  meas tran in_fall when v(in)=$half fall=2
+  set in_fall_at = $&in_fall
+  meas tran tap_fall when v(tap)=$half fall=1 td=$in_fall_at
+  set tap_fall_at = $&tap_fall
+  meas tran out_rise when v(out)=$half rise=1 td=$tap_fall_at
+  let stage_delay = out_rise - tap_fall
   let stage_ps = stage_delay*1e12
+  echo "stage_delay = $&stage_delay"
   echo "$code $&stage_ps" >> $curve
 end
 
 * SUPPLY AT CODE 63
 * The second period of the clock is taken, after the stage has settled from its start.
 tran $step 8.4n 0 $step
-meas tran drive_delay trig v(in) val=$half rise=2 targ v(tap) val=$half rise=2
+meas tran in_fall when v(in)=$half fall=2
+set in_fall_at = $&in_fall
+meas tran tap_fall when v(tap)=$half fall=1 td=$in_fall_at
 meas tran stage_current avg i(vstage) from=4.2n to=8.2n
+meas tran tap_start when v(tap)=$high td=$in_fall_at fall=1
+set tap_start_at = $&tap_start
+meas tran tap_end when v(tap)=$low td=$tap_start_at fall=1
+let tap_fall_ps = (tap_end - tap_start)*1e12
+let drive_delay = tap_fall - in_fall
 let drive_ps = drive_delay*1e12
 let supply_ua = -stage_current*1e6
+echo "drive_delay = $&drive_delay"
 echo "control_v = $control"
 echo "drive_ps = $&drive_ps"
 echo "supply_ua = $&supply_ua"
+echo "tap_fall_ps = $&tap_fall_ps"
 .endc
 .end

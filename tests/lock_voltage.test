@@ -106,11 +106,19 @@ test lock-15 {an empty curve fails} -body {
 } -returnCodes error -match glob -result {*holds 0 points*}
 
 test lock-16 {the script exits 1 and prints no figure on a bad curve} -body {
-    exec tclsh [file join $root benches lock_voltage.tcl] [file join $cases garbled.txt]
+    exec tclsh [file join $root benches lock_voltage.tcl] [file join $cases between.txt] [file join $cases garbled.txt]
 } -returnCodes error -match glob -result {*does not hold 5 numbers*}
 
-test lock-17 {the script prints its five figures} {
+test lock-23 {the script refuses a single curve, since the lock needs the falling one} -body {
     exec tclsh [file join $root benches lock_voltage.tcl] [file join $cases between.txt]
-} "vctrl_lock_v = 0.7833\nvn_lock_v = 0.5000\nbias_lock_ua = 28.33\nslope_ps_mv = 1.200\nedge_excess_ps = 13.33"
+} -returnCodes error -match glob -result {*usage*}
+
+test lock-17 {the script prints its figures, the lock taken on the falling curve} {
+    exec tclsh [file join $root benches lock_voltage.tcl] [file join $cases between.txt] [file join $cases on_point.txt]
+} "vctrl_lock_v = 0.7500\nvn_lock_v = 0.5200\nbias_lock_ua = 25.00\nslope_ps_mv = 0.400\nedge_excess_ps = 20.00\nedge_excess_fall_ps = -60.00\nedge_skew_ps = -40.00"
+
+test lock-24 {with the curves swapped the lock follows the falling curve} {
+    exec tclsh [file join $root benches lock_voltage.tcl] [file join $cases on_point.txt] [file join $cases between.txt]
+} "vctrl_lock_v = 0.7833\nvn_lock_v = 0.5000\nbias_lock_ua = 28.33\nslope_ps_mv = 1.200\nedge_excess_ps = -13.33\nedge_excess_fall_ps = 13.33\nedge_skew_ps = 13.33"
 
 cleanupTests

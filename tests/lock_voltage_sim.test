@@ -22,6 +22,7 @@ proc deck_text {root control_block} {
 .lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include [file join $root cells delay_cell.spice]
 .include [file join $root cells line_bias.spice]
+.include [file join $root cells inverter_pair.spice]
 $body
 $control_block
 .end
@@ -52,20 +53,22 @@ op
 let half_now = v(vdd)/2
 set half = $&half_now
 alter vcontrol dc = %.5f
-tran 10p 4n
+tran 10p 4.6n
 meas tran drive_delay trig v(clock) val=$half rise=1 targ v(in) val=$half rise=1
 meas tran dut_delay trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
+meas tran dut_fall trig v(in) val=$half fall=1 targ v(out) val=$half fall=1
 let drive_ps = drive_delay*1e12
 let dut_ps = dut_delay*1e12
+let fall_ps = dut_fall*1e12
 let bias = v(vn)[0]
 let bias_ua = -i(vbias)[0]*1e6
-echo "CHECK $&drive_ps $&dut_ps $&bias $&bias_ua"
+echo "CHECK $&drive_ps $&dut_ps $&bias $&bias_ua $&fall_ps"
 .endc} $control]
     set output [run_deck $name [deck_text $::root $check]]
-    if {![regexp {CHECK (\S+) (\S+) (\S+) (\S+)} $output - drive dut bias current]} {
+    if {![regexp {CHECK (\S+) (\S+) (\S+) (\S+) (\S+)} $output - drive dut bias current fall]} {
         error "the check run $name printed no delays"
     }
-    return [list $drive $dut $bias $current]
+    return [list $drive $dut $bias $current $fall]
 }
 
 proc sweep_and_check {} {
@@ -76,8 +79,9 @@ proc sweep_and_check {} {
     set control [string range $text [string first .control $text] [expr {[string first .endc $text] + 4}]]
     run_deck sweep [deck_text $root $control]
     set rows [lock_voltage::read_curve [file join $folder delay_curve.txt]]
-    set lock [lock_voltage::crossing $rows]
-    return [dict create rows $rows lock $lock \
+    set falls [lock_voltage::read_curve [file join $folder fall_curve.txt]]
+    set lock [lock_voltage::crossing $falls]
+    return [dict create rows $rows falls $falls lock $lock \
         at [check_point at_lock $lock] \
         below [check_point below_lock [expr {$lock - 0.01}]] \
         above [check_point above_lock [expr {$lock + 0.01}]]]
@@ -85,11 +89,18 @@ proc sweep_and_check {} {
 
 set result [sweep_and_check]
 set rows [dict get $result rows]
+set falls [dict get $result falls]
 set lock [dict get $result lock]
-lassign [dict get $result at] drive dut bias current
+lassign [dict get $result at] drive dut bias current fall
 
-test lock-sim-1 {the cell delay at the interpolated lock voltage is 500 ps} {
-    expr {abs($dut - 500.0) < 3.0 ? "ok" : "delay $dut ps at $lock V"}
+test lock-sim-1 {the falling-edge delay at the interpolated lock voltage is 500 ps} {
+    expr {abs($fall - 500.0) < 3.0 ? "ok" : "delay $fall ps at $lock V"}
+} ok
+
+test lock-sim-6 {the interpolated difference of the two edges matches the two delays at the lock voltage} {
+    set interpolated [expr {[lock_voltage::delay_at $falls $lock 2] - [lock_voltage::delay_at $rows $lock 2]}]
+    set simulated [expr {$fall - $dut}]
+    expr {abs($simulated - $interpolated) < 3.0 ? "ok" : "difference $simulated ps, interpolated $interpolated ps"}
 } ok
 
 test lock-sim-2 {the interpolated vn matches vn at the lock voltage} {
@@ -109,8 +120,8 @@ test lock-sim-5 {the interpolated bias current matches the current at the lock v
 } ok
 
 test lock-sim-4 {the slope at lock matches two runs 10 mV either side, in size and sense} {
-    set simulated [expr {([lindex [dict get $result below] 1] - [lindex [dict get $result above] 1]) / 20.0}]
-    set interpolated [lock_voltage::slope $rows]
+    set simulated [expr {([lindex [dict get $result below] 4] - [lindex [dict get $result above] 4]) / 20.0}]
+    set interpolated [lock_voltage::slope $falls]
     expr {$simulated > 0 && abs($interpolated / $simulated - 1) < 0.2 ? "ok" : "slope $interpolated ps/mV, simulated $simulated ps/mV"}
 } ok
 

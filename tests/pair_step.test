@@ -92,6 +92,8 @@ test step_garbled {a step in other units is refused} -body {
 file delete -force $folder
 file mkdir $folder
 lassign [tenth_step [read_file [file join $root benches pair.sp]]] fine_deck step fine_step
+# The fine deck includes the operating point search from its own folder.
+file copy [file join $root benches operating_point.ctl] $folder
 write_file [file join $folder fine.sp] $fine_deck
 write_file [file join $folder step.toml] [format {include = "signoff/tiles.limits.toml"
 name = "pair_step"

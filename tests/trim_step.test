@@ -10,7 +10,7 @@ set pdk [file join $env(PDK_ROOT) sky130A]
 # The trim bench is run at tt on the extracted cells for codes 0, 31, 32, 62 and 63, once as written
 # and once with a tenth of its time step. The steps at the carry into bit 5 and at bit 0 must agree
 # within 0.1 ps, and the mean step from code 0 to 63 must lie within 25 % of the estimate from the
-# drawn areas, the kit and the extracted node capacitance.
+# drawn areas, the kit, the extracted node capacitance and the tap's fall time that the run prints.
 
 proc read_file {path} {
     set channel [open $path]
@@ -80,6 +80,27 @@ test capacitance_garbled {a garbled capacitance stops} -body {
 } -returnCodes error -result {cannot read the capacitance "1.5ff"}
 
 # ESTIMATE AND AGREEMENT
+test series_value {a switch of W/L 100 in series with a starving device of 25 gives 20} -body {
+    format %.4f [step_hand::series 100 25]
+} -result 20.0000
+
+test series_order {the series strength is the same in both orders} -body {
+    expr {[step_hand::series 30 17.5] == [step_hand::series 17.5 30]}
+} -result 1
+
+test series_zero {a strength of 0 stops} -body {
+    step_hand::series 0 25
+} -returnCodes error -result {a strength must be a positive number, got "0"}
+
+test strength_kind {only the nfets on a gate count when the kind says so} -body {
+    set body {{XP out g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2} {XN out g 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1}}
+    list [step_hand::strength $body g] [step_hand::strength $body g *nfet*]
+} -result {6.0 2.0}
+
+test strength_kind_none {a kind that matches no device on the gate stops} -body {
+    step_hand::strength {{XP out g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2}} g *nfet*
+} -returnCodes error -result {no transistor has its gate on g}
+
 test estimate_value {the estimate follows t_stage x C_unit x f / (m x C_stage)} -body {
     format %.4f [step_hand::estimate 500 2.76 1.0 5 112]
 } -result [format %.4f [expr {500 * 2.76 * 2.76 / 3.76 / (5 * 112)}]]
@@ -126,8 +147,8 @@ proc short_deck {deck codes fine {control ""}} {
     }
     lset lines [lindex $loops 0] "foreach code $codes"
     if {$control ne ""} {
-        set first [lsearch -regexp $lines {^set control = }]
-        set last [lsearch -exact $lines {alter vcontrol dc = $control}]
+        set first [lsearch -regexp $lines {^set (search_[a-z_]+|control) = }]
+        set last [lsearch -exact $lines {.include operating_point.ctl}]
         if {$first < 0 || $last < $first} {
             error "the trim bench has no search for its operating point to replace"
         }
@@ -141,7 +162,7 @@ test deck_short {the short deck takes the codes and a tenth of the step} -body {
 } -result "set step = 2p\nforeach code 0 63\nend"
 
 test deck_control {a given control voltage replaces the search} -body {
-    short_deck "set step = 20p\nset control = 0.85\nforeach round 0 1\nend\nalter vcontrol dc = \$control\nforeach code 0 1" {0} 0 0.861
+    short_deck "set step = 20p\nset search_from = in\nset control = 0.85\nset search_slope = 1.5\n.include operating_point.ctl\nforeach code 0 1" {0} 0 0.861
 } -result "set step = 20p\nset control = 0.861\nalter vcontrol dc = \$control\nforeach code 0"
 
 test deck_no_search {a bench without the search cannot take a control voltage} -body {
@@ -156,13 +177,15 @@ test deck_two_loops {a bench with two code loops is refused} -body {
 file delete -force $folder
 file mkdir $folder
 set deck [read_file [file join $root benches trim.sp]]
+# The coarse deck includes the operating point search from its own folder.
+file copy [file join $root benches operating_point.ctl] $folder
 set codes {0 31 32 62 63}
 set config [file join build tests trim_step step.toml]
 write_file [file join $root $config] [format {include = "signoff/tiles.limits.toml"
 name = "trim_step"
 
 [library]
-cells = ["delay_cell", "line_bias", "trim_array", "trimmed_stage"]
+cells = ["delay_cell", "line_bias", "inverter_pair", "trim_array", "trimmed_stage"]
 layout = "build/gds/{cell}.gds"
 schematic = "cells/{cell}.spice"
 
@@ -172,6 +195,10 @@ parasitics = "rc"
 
 [[cell]]
 name = "line_bias"
+parasitics = "rc"
+
+[[cell]]
+name = "inverter_pair"
 parasitics = "rc"
 
 [[cell]]
@@ -223,12 +250,15 @@ proc simulate {bench} {
 set runs {}
 if {[catch {
     exec make -C $root --no-print-directory build/gds/delay_cell.gds build/gds/line_bias.gds \
-        build/gds/trim_array.gds build/gds/trimmed_stage.gds
+        build/gds/inverter_pair.gds build/gds/trim_array.gds build/gds/trimmed_stage.gds
     write_file [file join $folder coarse.sp] [short_deck $deck $codes 0]
     write_file [file join $folder fine.sp] [short_deck $deck $codes 0]
     set output [simulate coarse]
     if {![regexp {control_v=([0-9.]+)} $output -> control]} {
         error "the coarse run printed no control voltage:\n$output"
+    }
+    if {![regexp {tap_fall_ps=([0-9.]+)} $output -> tap_fall]} {
+        error "the coarse run printed no fall time of the tap:\n$output"
     }
     write_file [file join $folder fine.sp] [short_deck $deck $codes 1 $control]
     simulate fine
@@ -265,14 +295,21 @@ test hand_check {the mean step at tt lies within 25 % of the estimate} -body {
         error [lindex $runs 1]
     }
     set netlist [file join $root build signoff trim_step.sim.coarse spec coarse tt cells.spice]
-    set mid [step_hand::node_load [step_hand::subcircuit $netlist delay_cell] mid $kit]
-    set c_stage [tcl::mathop::+ {*}[dict values $mid]]
+    set cell [step_hand::subcircuit $netlist delay_cell]
+    set pair [step_hand::subcircuit $netlist inverter_pair]
+    set c_stage 0.0
+    foreach {body net} [list $cell out $cell in $pair inA] {
+        set c_stage [expr {$c_stage + [tcl::mathop::+ {*}[dict values [step_hand::node_load $body $net $kit]]]}]
+    }
     set array [step_hand::node_load [step_hand::subcircuit $netlist trimmed_stage] xtrim_b5 $kit x]
     set c_unit [expr {[dict get $array mim] / 32}]
     set c_off [expr {([dict get $array wiring] + [dict get $array junction]) / 32}]
-    set m [expr {[step_hand::strength [step_hand::subcircuit [file join $root cells trimmed_stage.spice] trimmed_stage] vn] / \
-                 ([step_hand::strength [step_hand::subcircuit [file join $root cells delay_cell.spice] delay_cell] vn] / 2)}]
-    set estimate [step_hand::estimate 500 $c_unit $c_off $m $c_stage]
+    set stage [step_hand::subcircuit [file join $root cells trimmed_stage.spice] trimmed_stage]
+    set line [step_hand::subcircuit [file join $root cells delay_cell.spice] delay_cell]
+    set m [expr {[step_hand::series [step_hand::strength $stage in *nfet*] [step_hand::strength $stage vn]] / \
+                 [step_hand::series [step_hand::strength $line mid *nfet*] ([step_hand::strength $line vn] / 2)]}]
+    set t_stage [expr {$tap_fall * 5.0 / 6.0}]
+    set estimate [step_hand::estimate $t_stage $c_unit $c_off $m $c_stage]
     set simulated [expr {[step_of [lindex $runs 0] 0 63] / 63}]
     step_hand::agree $simulated $estimate 0.25
 } -result agree

@@ -130,45 +130,72 @@ proc tiles::check_mim {width length} {
     }
 }
 
-# The limits below the device rules come from the drawing: where the starving gate contacts sit
-# beside the switch gate bars, where the two pfet switch strips sit, and where the load capacitor
-# meets its vss column. All are in nm to avoid binary rounding at the limits.
+# The limits below the device rules come from the drawing: the switches lie on the starving strip,
+# the starving gate contacts sit between the vss rails, and the pfet strips of the two stages sit side
+# by side over their drains. All are in nm to avoid binary rounding at the limits.
 proc tiles::check_delay_cell {options} {
     variable rule
-    foreach {key type w l} {pw pfet_01v8_lvt -pw_w -pw_l nw nfet_01v8_lvt -n_w -nw_l ns nfet_01v8_lvt -n_w -ns_l} {
+    foreach {key type w l} {
+        pw1 pfet_01v8_lvt -pw1_w -pw_l  pw2 pfet_01v8_lvt -pw2_w -pw_l
+        nw1 nfet_01v8_lvt -nw1_w -nw_l  nw2 nfet_01v8_lvt -nw2_w -nw_l
+        ns1 nfet_01v8_lvt -ns_w -ns1_l  ns2 nfet_01v8_lvt -ns_w -ns2_l
+    } {
         if {[catch {check_mos $type [dict get $options $l] [dict get $options $w] 1} problem]} {
             error "$key: $problem"
         }
     }
-    check_mim [dict get $options -cap_w] [dict get $options -cap_l]
-    foreach key {pw_l n_w nw_l ns_l cap_w cap_l} {
+    foreach key {pw_l nw1_w nw2_w nw_l ns_w ns1_l ns2_l} {
         set $key [expr {round([dict get $options -$key] * 1000)}]
     }
 
-    # Below this area the delay spread over mismatch grows past the line's matching budget.
-    set area [expr {2 * $n_w * $ns_l / 1e6}]
-    if {$area < $rule(starving.area_min) - 1e-9} {
-        error [format "ns: a starving device needs at least %s um2 of gate over its two fingers, got %s" \
-            [decimal $rule(starving.area_min)] [decimal $area]]
+    # A load on mid is drawn where both of its sides are given, and none where both are 0.
+    set cap_w [dict get $options -cap_w]
+    set cap_l [dict get $options -cap_l]
+    if {!($cap_w eq "0" && $cap_l eq "0")} {
+        check_mim $cap_w $cap_l
     }
 
-    set least [expr {max(380, 755 - $nw_l)}]
-    if {$ns_l < $least} {
-        error "ns: L of [decimal [expr {$ns_l / 1000.0}]] um leaves no room for the starving gate contact beside the switch gate bar,\
-               at least [decimal [expr {$least / 1000.0}]] um is needed with this nw L"
+    foreach stage {1 2} {
+        set width [set nw${stage}_w]
+        if {$width > $ns_w} {
+            error "nw$stage: W of [decimal [expr {$width / 1000.0}]] um is wider than the starving strip of [decimal [expr {$ns_w / 1000.0}]] um"
+        }
     }
-    set least [expr {2 * $pw_l + 330 - $nw_l}]
-    if {$ns_l < $least} {
-        error "ns: L of [decimal [expr {$ns_l / 1000.0}]] um puts the pfet switch strips of the two stages too close,\
-               at least [decimal [expr {$least / 1000.0}]] um is needed with this pw L"
+
+    # Below this area the delay spread over mismatch grows past the line's matching budget.
+    foreach stage {1 2} {
+        set area [expr {2 * $ns_w * [set ns${stage}_l] / 1e6}]
+        if {$area < $rule(starving.area_min) - 1e-9} {
+            error [format "ns%s: a starving device needs at least %s um2 of gate over its two fingers, got %s" \
+                $stage [decimal $rule(starving.area_min)] [decimal $area]]
+        }
     }
-    if {$cap_l > $n_w} {
-        error "cap: L of [decimal [expr {$cap_l / 1000.0}]] um reaches past the nfet strip to the starving gate contacts,\
-               at most [decimal [expr {$n_w / 1000.0}]] um fits this n_w"
+
+    # A starving gate contact and its via sit on the gate's centre line, between two rails of the strip.
+    set pad [expr {max([rule_nm via1.size] + 2 * [rule_nm via1.met1_enclosure], [via_box via1]) / 2}]
+    set rail [expr {[rule_nm licon.size] / 2 + [rule_nm met1.mcon_enclosure]}]
+    set least [expr {2 * ($pad + [rule_nm met1.space] + $rail - [rule_nm licon.gate_space] - [rule_nm licon.size] / 2)}]
+    foreach stage {1 2} {
+        set length [set ns${stage}_l]
+        if {$length < $least} {
+            error "ns$stage: L of [decimal [expr {$length / 1000.0}]] um leaves no room for the starving gate contact between the vss rails,\
+                   at least [decimal [expr {$least / 1000.0}]] um is needed"
+        }
     }
-    set most [expr {2 * $ns_l + $nw_l - 830}]
-    if {$cap_w > $most} {
-        error "cap: W of [decimal [expr {$cap_w / 1000.0}]] um reaches past the left end of the cell,\
-               at most [decimal [expr {$most / 1000.0}]] um fits this ns L"
+
+    # The drains of the two stages lie ns1_l + ns2_l + 2 nw_l + two gaps + 560 nm apart, and each carries
+    # a pfet strip of four gates centred on it. A gap is wider where the strip steps down to a switch.
+    set gaps [expr {2 * [step_gap]}]
+    foreach stage {1 2} {
+        if {[set nw${stage}_w] == $ns_w} {
+            set gaps [expr {$gaps - [step_gap] + [rule_nm poly.space]}]
+        }
+    }
+    set fixed [expr {2 * [rule_nm licon.size] + 4 * [rule_nm licon.gate_space] + $gaps + 2 * $nw_l}]
+    set strip [expr {2 * [strip_end_margin] + [rule_nm diff.space] + 5 * [rule_nm licon.size] + 8 * [rule_nm licon.gate_space] + 4 * $pw_l}]
+    set least [expr {$strip - $fixed}]
+    if {$ns1_l + $ns2_l < $least} {
+        error "ns: L of [decimal [expr {$ns1_l / 1000.0}]] and [decimal [expr {$ns2_l / 1000.0}]] um put the pfet strips\
+               of the two stages too close, together at least [decimal [expr {$least / 1000.0}]] um is needed with this pw L and nw L"
     }
 }

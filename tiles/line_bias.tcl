@@ -1,8 +1,8 @@
 namespace eval tiles {
     variable line_bias_defaults {
-        -in_w 0.63    -in_l 2
-        -warm_w 4.2   -warm_l 1
-        -mirror_w 28  -mirror_l 0.5  -mirror_ratio 2
+        -in_w 0.42    -in_l 6
+        -warm_w 18    -warm_l 1
+        -mirror_w 27  -mirror_l 0.5  -mirror_ratio 3
         -out_w 2.8    -out_l 1
         -res_l 2.7
     }

@@ -2,7 +2,10 @@ namespace eval tiles {}
 
 # A strip is one diffusion with its gates and columns from left to right: column, gate, column, ...,
 # column. A column is a net name, or "-" for an uncontacted diffusion gap between two gates of a
-# series stack. A gate is {net length}. Gate poly stops at the end caps; the caller draws the heads.
+# series stack. A gate is {net length} or {net length width}. A gate narrower than the strip lies along
+# its top edge, and so do the columns between such gates; a run of narrow gates meets a full gate only
+# across an uncontacted gap, where the diffusion steps down a poly-to-diffusion space from the narrow
+# gate. Gate poly stops at the end caps; the caller draws the heads.
 proc tiles::check_strip {type w sequence} {
     check_device $type
     check_grid W $w
@@ -17,16 +20,61 @@ proc tiles::check_strip {type w sequence} {
         if {$gate eq ""} {
             break
         }
-        if {[llength $gate] != 2} {
-            error "strip gate \"$gate\" must be {net length}"
+        if {[llength $gate] ni {2 3}} {
+            error "strip gate \"$gate\" must be {net length} or {net length width}"
         }
-        check_mos $type [lindex $gate 1] $w 1
+        set width [expr {[llength $gate] == 3 ? [lindex $gate 2] : $w}]
+        check_mos $type [lindex $gate 1] $width 1
+        if {[nm $width] > [nm $w]} {
+            error "strip gate \"$gate\" is wider than the strip's $w um"
+        }
+    }
+    set widths [strip_widths $w $sequence]
+    set index 0
+    foreach {column gate} $sequence {
+        if {$index > 0} {
+            set left [lindex $widths [expr {$index - 1}]]
+            set right [expr {$gate eq "" ? $left : [lindex $widths [expr {$index + 1}]]}]
+            if {$index == [llength $sequence] - 1} {
+                set right $left
+            }
+            if {$left != $right && $column ne "-"} {
+                error "strip gates of [um $left] and [um $right] um meet at column \"$column\"; gates of two widths meet only across a -"
+            }
+        }
+        incr index 2
     }
     foreach index [list 0 $last] {
         if {[lindex $sequence $index] eq "-"} {
             error "a strip must end on contacted columns"
         }
     }
+}
+
+# The width of each gate of a sequence in nm, at the gate's index in the sequence, and of each
+# column the width of the gate on its left, or on its right for the first column.
+proc tiles::strip_widths {w sequence} {
+    set widths {}
+    set index 0
+    foreach item $sequence {
+        if {$index % 2} {
+            lappend widths [nm [expr {[llength $item] == 3 ? [lindex $item 2] : $w}]]
+        } else {
+            lappend widths {}
+        }
+        incr index
+    }
+    for {set i 0} {$i < [llength $widths]} {incr i 2} {
+        set side [expr {$i == 0 ? 1 : $i - 1}]
+        lset widths $i [lindex $widths $side]
+    }
+    return $widths
+}
+
+# An uncontacted gap where the diffusion steps: a poly-to-diffusion space beside the narrow gate and a
+# diffusion width beside the wide one, in nm.
+proc tiles::step_gap {} {
+    return [expr {max([rule_nm poly.space], [rule_nm poly.diff_space] + [rule_nm diff.width])}]
 }
 
 proc tiles::strip {name type w sequence} {
@@ -48,39 +96,67 @@ proc tiles::strip {name type w sequence} {
         set gap [rule_nm poly.space]
         set endcap [rule_nm poly.endcap]
 
+        set step [rule_nm poly.diff_space]
+        set widths [strip_widths $w $sequence]
+
         # COLUMNS AND GATES
+        # Each piece of diffusion is {x1 x2 height}; a gap between gates of two widths is split where
+        # the diffusion steps down.
         set x $end_margin
         set columns {}
         set gates {}
+        set pieces [list [list 0 $x [lindex $widths 0]]]
+        set index 0
         foreach {column gate} $sequence {
+            set own [lindex $widths $index]
             if {$column eq "-"} {
-                lappend columns [list - $x $x]
-                set x [expr {$x + $gap}]
+                set before [lindex $widths [expr {$index - 1}]]
+                set after [lindex $widths [expr {$index + 1}]]
+                lappend columns [list - $x $x $own]
+                set span [expr {$before == $after ? $gap : [step_gap]}]
+                if {$before > $after} {
+                    lappend pieces [list $x [expr {$x + $span - $step}] $before] [list [expr {$x + $span - $step}] [expr {$x + $span}] $after]
+                } elseif {$before < $after} {
+                    lappend pieces [list $x [expr {$x + $step}] $before] [list [expr {$x + $step}] [expr {$x + $span}] $after]
+                } else {
+                    lappend pieces [list $x [expr {$x + $span}] $before]
+                }
+                set x [expr {$x + $span}]
             } else {
+                set start $x
                 if {[llength $columns]} {
                     set x [expr {$x + $gate_gap}]
                 }
-                lappend columns [list $column $x [expr {$x + $cut}]]
+                lappend columns [list $column $x [expr {$x + $cut}] $own]
                 set x [expr {$x + $cut + $gate_gap}]
+                set stop [expr {$gate eq "" ? $x - $gate_gap + $end_margin : $x}]
+                lappend pieces [list $start $stop $own]
             }
             if {$gate ne ""} {
                 set length [nm [lindex $gate 1]]
-                lappend gates [list [lindex $gate 0] $x [expr {$x + $length}]]
+                set height [lindex $widths [expr {$index + 1}]]
+                lappend gates [list [lindex $gate 0] $x [expr {$x + $length}] $height]
+                lappend pieces [list $x [expr {$x + $length}] $height]
                 set x [expr {$x + $length}]
             }
+            incr index 2
         }
         set right [expr {$x - $gate_gap + $end_margin}]
 
         new_cell $name
-        set cut_bottom $cut_inset
-        set cut_top [expr {$width - $cut_inset}]
 
         # DIFFUSION AND GATES
-        paint_nm [dict get $kind diff] 0 0 $right $width
+        foreach piece $pieces {
+            lassign $piece x1 x2 height
+            if {$x2 > $x1} {
+                paint_nm [dict get $kind diff] $x1 [expr {$width - $height}] $x2 $width
+            }
+        }
         foreach gate $gates {
-            lassign $gate - x1 x2
-            paint_nm [dict get $kind gate] $x1 0 $x2 $width
-            paint_nm poly $x1 -$endcap $x2 0
+            lassign $gate - x1 x2 height
+            set bottom [expr {$width - $height}]
+            paint_nm [dict get $kind gate] $x1 $bottom $x2 $width
+            paint_nm poly $x1 [expr {$bottom - $endcap}] $x2 $bottom
             paint_nm poly $x1 $width $x2 [expr {$width + $endcap}]
         }
 
@@ -88,7 +164,9 @@ proc tiles::strip {name type w sequence} {
         set result [dict create]
         set index 0
         foreach column $columns {
-            lassign $column net x1 x2
+            lassign $column net x1 x2 height
+            set cut_bottom [expr {$width - $height + $cut_inset}]
+            set cut_top [expr {$width - $cut_inset}]
             if {$net ne "-"} {
                 paint_nm li $x1 [expr {$cut_bottom - $li_over}] $x2 [expr {$cut_top + $li_over}]
                 paint_nm [dict get $kind contact] $x1 $cut_bottom $x2 $cut_top
@@ -102,8 +180,8 @@ proc tiles::strip {name type w sequence} {
         }
         set index 0
         foreach gate $gates {
-            lassign $gate - x1 x2
-            dict set result g$index [port_um poly [list $x1 -$endcap $x2 [expr {$width + $endcap}]]]
+            lassign $gate - x1 x2 height
+            dict set result g$index [port_um poly [list $x1 [expr {$width - $height - $endcap}] $x2 [expr {$width + $endcap}]]]
             incr index
         }
 

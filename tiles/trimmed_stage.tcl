@@ -1,6 +1,6 @@
 namespace eval tiles {
     variable trimmed_stage_defaults {
-        -starve_w 16   -starve_l 1     -starve_nf 5
+        -starve_w 16   -starve_l 0.45  -starve_nf 5
         -switch_w 4    -switch_l 0.15  -switch_nf 4
         -pull_w 8      -pull_l 0.35
         -driver_wn 4   -driver_ln 0.15

@@ -10,7 +10,7 @@ The first release assembles from these primitives an 8-phase 250 MHz DLL with a 
 |---|---|---|---|
 | nrow | layout/nrow.tcl | cells/nrow.spice | nfet_01v8_lvt row with dummies in a p+ ring |
 | prow | layout/prow.tcl | cells/prow.spice | pfet_01v8_lvt row with dummies in an n-well with an n+ ring |
-| delay_cell | layout/delay_cell.tcl | cells/delay_cell.spice | two inverters starved on the NMOS side, with MIM loads |
+| delay_cell | layout/delay_cell.tcl | cells/delay_cell.spice | two inverters starved on the NMOS side, narrow switches stacked on wide starving fingers |
 | line_bias | layout/line_bias.tcl | cells/line_bias.spice | turns the DLL's control voltage into the starving bias vn |
 | inverter_pair | layout/inverter_pair.tcl | cells/inverter_pair.spice | two matched inverters A and B, interleaved D A B B A D, for the isolation buffers |
 | trim_array | layout/trim_array.tcl | cells/trim_array.spice | 6-bit binary MIM trim capacitor in a common-centroid grid with a dummy border, a switch per run of units for the low bits and per bit for the high ones |
@@ -42,12 +42,12 @@ Every size is in um on the 5 nm grid. Each proc draws its own Magic cell, return
 | Proc | Draws | Options and ranges |
 |---|---|---|
 | `tiles::mos NAME TYPE L W NF ?-dummies 0/1?` | one strip of NF fingers with shared source and drain, a dummy at each end, gate bar and straps | TYPE nfet_01v8_lvt (L at least 0.15) or pfet_01v8_lvt (L at least 0.35), W at least 0.42 per finger, NF at least 1 |
-| `tiles::strip NAME TYPE W SEQUENCE` | one strip of mixed gates: SEQUENCE runs column, gate, column, ..., column; a column is a net or `-` for an uncontacted gap, a gate is `{net L}` | as for `tiles::mos`; gate heads are left to the caller |
+| `tiles::strip NAME TYPE W SEQUENCE` | one strip of mixed gates: SEQUENCE runs column, gate, column, ..., column; a column is a net or `-` for an uncontacted gap, a gate is `{net L}` or `{net L W}` | as for `tiles::mos`; a narrower gate lies along the strip's top edge and meets a gate of another width only across a `-`; gate heads are left to the caller |
 | `tiles::guard_ring NAME p/n INNER ?-space S? ?-width W?` | a closed p+ ring for VSS, or an n+ ring in an n-well for VDD, around the box INNER | S at least 0.27, W at least 0.41, no point of INNER more than 15 um from the ring |
 | `tiles::mim NAME W L ?-contact area/right?` | a cap_mim_m3_1 with its plates on met3 and met4 | W and L at least 1.0 |
 | `tiles::poly_resistor NAME L` | an upright res_high_po_0p35 with a contacted head at each end | L at least 0.51 (the L that Magic extracts) |
-| `tiles::delay_cell NAME ?options?` | the delay cell with its rings | `-pw_w 10 -pw_l 0.35 -n_w 8 -nw_l 0.15 -ns_l 1 -cap_w 1 -cap_l 1`; two starving fingers of at least 10 um2, ns_l at least 0.38, ns_l + nw_l at least 0.755 and at least 2 pw_l + 0.33, cap_l at most n_w, cap_w at most 2 ns_l + nw_l - 0.83 |
-| `tiles::line_bias NAME ?options?` | the line bias with its rings | `-in_w 0.63 -in_l 2 -warm_w 4.2 -warm_l 1 -mirror_w 28 -mirror_l 0.5 -mirror_ratio 2 -out_w 2.8 -out_l 1 -res_l 2.7`; mirror ratio a whole number from 1 to 8 |
+| `tiles::delay_cell NAME ?options?` | the delay cell with its rings | `-pw1_w 2.5 -pw2_w 2.5 -pw_l 0.35 -nw1_w 2.4 -nw2_w 2.4 -nw_l 0.15 -ns_w 8 -ns1_l 0.9 -ns2_l 0.9 -cap_w 2.2 -cap_l 2.2`; two starving fingers of at least 10 um2 in each stage, switches no wider than ns_w, ns1_l and ns2_l at least 0.49 and together at least 4 pw_l - 2 nw_l + 0.63 (0.015 more for each stage whose switch is as wide as ns_w), a MIM on mid of at least 1 x 1 um or none with `-cap_w 0 -cap_l 0` |
+| `tiles::line_bias NAME ?options?` | the line bias with its rings | `-in_w 0.42 -in_l 6 -warm_w 18 -warm_l 1 -mirror_w 27 -mirror_l 0.5 -mirror_ratio 3 -out_w 2.8 -out_l 1 -res_l 2.7`; mirror ratio a whole number from 1 to 8 |
 | `tiles::inverter_pair NAME ?options?` | two matched inverters in islands of two fingers, D A B B A D on each strip, with shields, equal wiring and their rings | `-wn 0.42 -ln 0.15 -wp 1.05 -lp 0.35 -nf 4`; W and L per finger, nf the fingers of each inverter on each strip, a multiple of 4 |
 | `tiles::trim_array NAME ?options?` | a binary array of MIM units, bit k holding 2^k, common-centroid with a dummy border, switched to vss by nfets in two rings, with balance plates that even out each bit's off-state capacitance | `-bits 6 -unit_w 1 -unit_l 1 -switch_w 0.5 -switch_l 0.15 -balance {2 2.4 3 10 4 34.7 5 64}`; bits from 1 to 8, switch W per unit of each bit, balance in um2 of plate per bit |
 | `tiles::trimmed_stage NAME ?options?` | the trimmed stage with its rings, its bars between them and a trim array beside it | `-starve_w 16 -starve_l 1 -starve_nf 5 -switch_w 4 -switch_l 0.15 -switch_nf 4 -pull_w 8 -pull_l 0.35 -driver_wn 4 -driver_ln 0.15 -driver_wp 4 -driver_lp 0.35`, and the trim array's `-bits -unit_w -unit_l -balance` with `-trim_w` for its switch width per unit; drawn cleanly near the defaults only |
