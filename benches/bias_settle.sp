@@ -20,6 +20,8 @@ x9 0 out9 vn vdd 0 delay_cell
 x10 0 out10 vn vdd 0 delay_cell
 
 .control
+* The sparse solver KLU runs the extracted cells about twice as fast as the default.
+option klu
 tran 0.2n 250n
 meas tran start find v(vn) at=19n
 meas tran final find v(vn) at=249n

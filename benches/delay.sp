@@ -28,6 +28,8 @@ xidle6 0 idle6 vn vdd 0 delay_cell
 xidle7 0 idle7 vn vdd 0 delay_cell
 
 .control
+* The sparse solver KLU runs the extracted cells about twice as fast as the default.
+option klu
 set curve = delay_curve.txt
 set fall_curve = fall_curve.txt
 set bias_curve = bias_curve.txt

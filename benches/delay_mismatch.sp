@@ -33,6 +33,8 @@ xidle4 0 idle4 vn vdd 0 delay_cell
 xidle5 0 idle5 vn vdd 0 delay_cell
 
 .control
+* The sparse solver KLU runs the extracted cells about twice as fast as the default.
+option klu
 set step = 10p
 op
 let half_now = v(vdd)/2
@@ -48,8 +50,8 @@ set search_cells = 2
 set search_stop = 7n
 set search_step = $step
 set search_edge_count = 2
-set control = 0.85
-set search_slope = 1.5
+set control = 0.83
+set search_slope = 2
 .include operating_point.ctl
 
 * EDGES OF THE SECOND PERIOD

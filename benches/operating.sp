@@ -48,8 +48,8 @@ set search_cells = 1
 set search_stop = 10n
 set search_step = 10p
 set search_edge_count = 2
-set control = 0.85
-set search_slope = 1.5
+set control = 0.83
+set search_slope = 2
 .include operating_point.ctl
 
 * FIGURES

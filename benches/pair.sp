@@ -18,6 +18,8 @@ cloada outa 0 40f
 cloadb outb 0 40f
 
 .control
+* The sparse solver KLU runs the extracted cells about twice as fast as the default.
+option klu
 set step = 5p
 op
 let half_now = v(vdd)/2
@@ -36,8 +38,8 @@ set search_cells = 1
 set search_stop = 7n
 set search_step = 5p
 set search_edge_count = 2
-set control = 0.85
-set search_slope = 1.5
+set control = 0.83
+set search_slope = 2
 .include operating_point.ctl
 
 * EDGES

@@ -32,6 +32,9 @@ vtrim5 trim5 0 0
 .control
 * The sparse solver KLU runs the extracted array about twice as fast as the default.
 option klu
+* A tight truncation-error tolerance keeps each code's edge within about 0.1 ps of a run at a tenth
+* of the step. With the default one the step from 31 to 32 read 0.6 to 0.9 ps off at tt.
+option trtol=1
 set step = 20p
 set curve = trim_curve.txt
 shell rm -f $curve
@@ -52,8 +55,8 @@ set search_cells = 1
 set search_stop = 7n
 set search_step = $step
 set search_edge_count = 2
-set control = 0.85
-set search_slope = 1.5
+set control = 0.83
+set search_slope = 2
 .include operating_point.ctl
 
 * CODES

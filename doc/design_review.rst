@@ -219,7 +219,7 @@ These cases came up while the matched inverter pair was drawn and measured. Figu
      - Each input of the pair loads its tap with 18.7 fF, about two thirds of the tap's own load. With one input on its output the delay cell at full drive takes 449.0 ps at ss_hot with a 1.1 V supply, against 425.9 ps without it and 450 ps allowed.
      - major
      - The inputs take the short links between the strips and the outputs the long ones outside the rings. The DLL must still budget the buffer's load on each tap in its coverage row.
-     - The bench ``tap_load``, run by hand with ``signoff sim``; the DLL's coverage row with the pair on every tap is not built yet.
+     - The delay benches, which carry one pair input on every tap since the lean delay cell (row ``delay_fast_low_supply``: 439.9 ps with it); the DLL's coverage row with the pair on every tap is not built yet.
 
 Review after the trim array was drawn
 -------------------------------------
@@ -261,3 +261,63 @@ These cases came up when the trim array and the trimmed stage were first extract
      - The driver nfet stays at 4 um; its 4/0.35 um pfet is half the first driver's, which takes gate capacitance off the node.
      - Row ``stage_range_low_supply``: 77.31 ps against at least 30 ps.
 
+
+Review after the library cells
+------------------------------
+
+The library's cells were simulated together as the DLL will hold them, open loop, and CI was measured on two cores. These findings changed the plan and the delay cell was redrawn lean. No limit was changed. Figures come from ``signoff run signoff/tiles.toml`` on commit af30e15 unless named otherwise, on cells extracted with wire resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Ten delay cells, two line biases, four pairs and eight trimmed stages drew 1.65 to 1.95 mA before the PFD and charge pump, against 1.5 mA. The line alone took 0.67 to 0.73 mA, because each node carried about 110 fF, mostly the next inverter's gates.
+     - critical
+     - A lean delay cell of at most 30 uA with its tap load: narrow switches stacked on wide starving fingers, PMOS switches of 2 x 2.5 um, one 2.2 x 2.2 um MIM on ``mid``. The trimmed stages' share is cut by the trim-charge work that follows.
+     - Row ``delay_supply``: 27.53, 29.43 and 26.63 uA at tt, ss_hot and ff_cold. The chain study in doc/chain.md, run by hand.
+   * - L2
+     - The isolation pair inverts, so each phase's rising edge comes from its tap's falling edge, and a loop locked on rising edges would leave ph7 about 300 ps late.
+     - critical
+     - Every operating point is now 500 ps between falling edges: the lock voltage of the delay bench, the shared search of the pair, mismatch, trim and operating benches, and the chain study, which holds ``line_in`` to ``tap8`` at 4 ns on falling edges.
+     - Row ``vctrl_lock`` on the falling-edge curve; ``tests/lock_voltage.test`` (the lock follows the falling curve in both orders of the two curves) and ``tests/lock_voltage_sim.test``.
+   * - L5
+     - The trim, pair and mismatch benches brought the driving cell near 500 ps in three or four fixed-slope steps and never checked where they landed: 510.4 ps at ff_cold in the trim bench of commit 803f667.
+     - major
+     - One search in ``benches/operating_point.ctl``, included by every bench that needs an operating point. It takes secant steps of at most 40 mV on falling edges, within a fixed count of 12 rounds, and prints an ``Error:`` line, which voids the run, when it lands more than 1 ps away.
+     - ``tests/operating_point.test``: a curve out of reach in the round count, a curve whose point lies past the supply or under 0.5 V, a delay that rises with control, and missing or garbled inputs all fail; reachable curves land within 1 ps of the hand-worked answer.
+   * - L7
+     - A lean cell either lost its matching or its control: small starving devices missed 1 % sigma, and a node of about 12 fF next to a large starving device let the switch dump it as it closed.
+     - major
+     - The starving fingers keep 14.4 um2 a stage and stay stacked under their switch with no contacted node between them, and a 2.2 x 2.2 um MIM on ``mid`` holds that node's capacitance up.
+     - Rows ``delay_sigma`` (0.90 % on rising edges over 40 samples at tt; 0.98 % on falling edges from the same samples, printed only) and ``vctrl_lock``.
+   * - W4
+     - Each cell lengthens its output's high time by its fall-to-fall minus rise-to-rise delay, and each phase is high while its tap is low, so the detectors lose that time along the line.
+     - major
+     - Row ``delay_edge_difference`` (at most 25 ps). The two stages are drawn alike, with equal PMOS switches and a MIM on ``mid`` that stands in for the pair input on ``out``; drawn probes with stage 2 heavier ran 80 to 130 ps apart, and a smaller stage-2 PMOS switch spread the difference over corners by 90 ps.
+     - Row ``delay_edge_difference``: 3.6, 11.1 and 21.7 ps at tt, ss_hot and ff_cold; the delay sweep's interpolated difference agrees (6.6, -8.3 and 24.9 ps signed).
+   * - E1
+     - With the MIM on ``mid`` that the edge difference needs, drawn probes with starving fingers of W/L 3.6 to 7 reached only 460 to 534 ps at full drive at ss_hot with a 1.1 V supply, because they lock with ``vn`` close to the bias's full-drive value there.
+     - major
+     - Starving fingers of 8/0.9 um lock with ``vn`` at 0.74 V there against 1.02 V at full drive.
+     - Row ``delay_fast_low_supply``: 439.9 ps.
+   * - E2
+     - The lean cell locks with ``vn`` about 90 mV lower than the first cell, so the trimmed stage, which mirrors the line's starving current from its own line bias, ran at a lower current: with its five 16/1 um starving fingers its steps came to 2.74 to 3.94 ps at tt and up to 4.93 ps at ss_hot, over the 4 ps row.
+     - critical
+     - The stage's starving fingers are 16/0.45 um, ten times the starving W/L of a delay-cell stage. Its input switches now limit the ramp as well, so the current rose by less than the W/L.
+     - Rows ``stage_step_min`` and ``stage_step_max`` at every corner; ``tests/trim_step.test`` holds the mean step at tt against the estimate with switch and starving fingers counted in series.
+   * - E3
+     - Every bench starts from the operating point, and the line bias then settles from the kick of the switching cells for about 40 ns. At the control that the operating bench found at tt, the cell's falling-edge delay grew from 500.0 ps in the second period to 507.5 ps in the fourteenth (a run by hand on the extracted cells of commit af30e15), so each bench's 500 ps point lies about 1.5 % short of the settled one.
+     - minor
+     - None yet. The searches take the second period to keep the benches short; the settled point would need about 50 ns more a run.
+     - Not covered; the chain study in doc/chain.md prints the line's drift in its last period.
+   * - E4
+     - Driven through the pair, with ten times the starving W/L, the stage's output edge is measured less well: at ngspice's default truncation-error tolerance the step from 31 to 32 at tt read 2.39 ps with the bench's 20 ps step and 2.69 ps with 10 ps, against 1.77 ps with a tenth of either.
+     - major
+     - The trim bench sets ``trtol=1`` and keeps its 20 ps step. In a run by hand at tt (five codes at a fixed control) that came within 0.12 ps of the tenth-step run at a third of the time of a 5 ps step.
+     - ``tests/trim_step.test``: the steps at the carry into bit 5 and at bit 0 against a run at a tenth of the step.

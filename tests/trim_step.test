@@ -307,7 +307,7 @@ test hand_check {the mean step at tt lies within 25 % of the estimate} -body {
     set stage [step_hand::subcircuit [file join $root cells trimmed_stage.spice] trimmed_stage]
     set line [step_hand::subcircuit [file join $root cells delay_cell.spice] delay_cell]
     set m [expr {[step_hand::series [step_hand::strength $stage in *nfet*] [step_hand::strength $stage vn]] / \
-                 [step_hand::series [step_hand::strength $line mid *nfet*] ([step_hand::strength $line vn] / 2)]}]
+                 [step_hand::series [step_hand::strength $line mid *nfet*] [expr {[step_hand::strength $line vn] / 2}]]}]
     set t_stage [expr {$tap_fall * 5.0 / 6.0}]
     set estimate [step_hand::estimate $t_stage $c_unit $c_off $m $c_stage]
     set simulated [expr {[step_of [lindex $runs 0] 0 63] / 63}]

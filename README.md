@@ -16,7 +16,7 @@ The first release assembles from these primitives an 8-phase 250 MHz DLL with a 
 | trim_array | layout/trim_array.tcl | cells/trim_array.spice | 6-bit binary MIM trim capacitor in a common-centroid grid with a dummy border, a switch per run of units for the low bits and per bit for the high ones |
 | trimmed_stage | layout/trimmed_stage.tcl | cells/trimmed_stage.spice | stage starved on its falling edge with the trim array on its node and an output driver |
 
-Datasheets are in doc/delay_cell.md, doc/line_bias.md, doc/inverter_pair.md, doc/trim_array.md and doc/trimmed_stage.md.
+Datasheets are in doc/delay_cell.md, doc/line_bias.md, doc/inverter_pair.md, doc/trim_array.md and doc/trimmed_stage.md. doc/chain.md holds a study of the DLL's parts together, open loop, run by hand.
 
 ## Use
 

@@ -23,43 +23,37 @@ The cell is 13.8 x 14.7 um. Magic extracts 24 devices: 16 fingers of the two inv
 
 ## Bench
 
-`benches/pair.sp` drives both inputs from one tap, the output of a delay cell loaded by the next cell of the line, as in the DLL. The delay cells are biased through the extracted `line_bias`, and three fixed-slope steps of the control voltage bring the driving cell near 500 ps in the same run (499.95, 501.3 and 507.3 ps at tt, ss_hot and ff_cold). Each output carries 40 fF, the input of a trimmed stage in the plan, because each pair output drives one trimmed stage and nothing else. The rising output edges follow the falling edge of the tap.
+`benches/pair.sp` drives both inputs from one tap, the output of a delay cell loaded by the next cell of the line, as in the DLL. The delay cells are biased through the extracted `line_bias` and clocked at 250 MHz. In the same run, the shared operating point search of `benches/operating_point.ctl` sets the control voltage so that the driving cell's delay from a falling input to a falling tap, the edge that the DLL locks, lies within 1 ps of 500 ps, or else the run is void. Every edge is taken in the second clock period, after the line bias has settled from the start. Each output carries 40 fF, the input of a trimmed stage in the plan, because each pair output drives one trimmed stage and nothing else. The rising output edges follow the falling edge of the tap.
 
 The final transient runs with a 5 ps maximum step. A run at a tenth of that step moves the edge differences by less than 0.003 ps and the absolute edges by about 0.1 ps (`tests/pair_step.test`).
 
 ## Results
 
-Extracted cells with wire resistance, from `signoff run signoff/tiles.toml` on commit 5838756.
+Extracted cells with wire resistance, from `signoff run signoff/tiles.toml` on commit af30e15, on the tap of the lean delay cell (doc/delay_cell.md). The driving cell is held at 500 ps between falling edges by the shared search of `benches/operating_point.ctl`, and its output carries the next cell and the pair.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| offset, rising outputs (ps) | 0.016 | 0.012 | 0.016 | 0.2 |
-| offset, falling outputs (ps) | 0.017 | 0.021 | 0.015 | |
-| delay, tap falling to output rising (ps) | 380.6 | 374.3 | 365.3 | |
-| delay, tap rising to output falling (ps) | 219.8 | 309.5 | 173.9 | |
-| fall time of the tap, 80 to 20 % (ps) | 543.2 | 500.9 | 611.1 | |
+| offset, rising outputs (ps) | 0.015 | 0.016 | 0.015 | 0.2 |
+| offset, falling outputs (ps) | 0.017 | 0.021 | 0.016 | |
+| delay, tap falling to output rising (ps) | 363.6 | 353.2 | 346.6 | |
+| delay, tap rising to output falling (ps) | 256.2 | 364.0 | 194.2 | |
+| fall time of the tap, 80 to 20 % (ps) | 482.9 | 395.6 | 568.9 | |
 
 | Figure | Value | Limit |
 |---|---|---|
-| sigma of t(outA) - t(outB), rising outputs, 40 samples at tt | 9.10 ps | 1 ps |
-| the same for the falling outputs, from the same samples | 5.56 ps | |
-| effective input capacitance of one input, 1 ns ramp at tt | 18.7 fF, of which 10.8 fF is the devices | |
+| sigma of t(outA) - t(outB), rising outputs, 40 samples at tt | 5.69 ps | 1 ps |
+| effective input capacitance of one input, 1 ns ramp at tt (commit 5838756) | 18.7 fF, of which 10.8 fF is the devices | |
 | wiring capacitance of the extracted cell | 39.5 fF | |
+
+On the first delay cell's tap (commit 5838756) the spread was 9.10 ps on the rising outputs and 5.56 ps on the falling ones, and the tap fell in 543.2, 500.9 and 611.1 ps at tt, ss_hot and ff_cold.
 
 The input capacitance is the charge that input A draws over a 1 ns ramp from 0 to 1.2 V, divided by 1.2 V, with input B at ground and both outputs on 40 fF. It was taken at tt with an ngspice probe deck on the extracted pair of the same run; the deck is not in the repository.
 
-The spread misses its row by a factor of nine and stays open with three recorded attempts (`doc/attempts/pair_sigma_*.md`). The rising output follows the starved falling edge of the tap, about 1.3 mV/ps at mid-swing, and starts when the pfet turns on. A schematic probe of 24 samples a case, with the pair on a schematic delay cell at lock, gives 7.5 ps with the pfet threshold mismatch alone and 0.3 ps with the nfet's; that probe is not in the repository either. Reaching 1 ps would need about 84 um2 of pfet gate per inverter. The falling outputs follow the sharper rising edge of the tap, and their spread comes from the nfet.
+The spread misses its row by a factor of nearly six and stays open with three recorded attempts (`doc/attempts/pair_sigma_*.md`). The rising output follows the starved falling edge of the tap, about 1.3 mV/ps at mid-swing, and starts when the pfet turns on. A schematic probe of 24 samples a case, with the pair on a schematic delay cell at lock, gives 7.5 ps with the pfet threshold mismatch alone and 0.3 ps with the nfet's; that probe is not in the repository either. Reaching 1 ps would need about 84 um2 of pfet gate per inverter. The falling outputs follow the sharper rising edge of the tap, and their spread comes from the nfet.
 
 ## Load on the line
 
-Each input adds its 18.7 fF to a tap, about two thirds of the tap's own load. The bench `benches/tap_load.sp` measures the delay cell at full drive as in the delay bench, with the next cell and input A of a pair on its output (`signoff sim signoff/tiles.toml tap_load` on commit 5838756, with `--corner ss_hot --at vdd=1.1` for the last column).
-
-| Delay at full drive (ps) | tt | ss_hot | ff_cold | ss_hot, 1.1 V |
-|---|---|---|---|---|
-| delay cell loaded by the next cell (sign-off) | 264.4 | 346.8 | 197.8 | 425.9 |
-| with input A of a pair as well | 280.9 | 366.8 | 211.1 | 449.0 |
-
-The loaded cell still makes 450 ps at ss_hot with a 1.1 V supply, with 1 ps to spare, so the DLL's coverage row has no room for more load on a tap.
+Each input adds its 18.7 fF to a tap. The delay benches carry one pair input on every tap, so the delay cell's rows are judged with it (doc/delay_cell.md); on the first delay cell the load took full drive at ss_hot with a 1.1 V supply from 425.9 to 449.0 ps, and on the lean cell full drive there is 439.9 ps with the load.
 
 ## Options
 

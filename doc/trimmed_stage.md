@@ -1,6 +1,6 @@
 # Trimmed stage
 
-`trimmed_stage` delays one phase by a 6-bit code. A rising input turns on four input switches (4/0.15 um) in series with five starving fingers (16/1 um) on `vn`, which pull the trimmed node `x` down. A delay-cell stage starves through two fingers of 8/1 um, so the stage carries m = 5 times the delay cell's current on its trimmed edge, and its step follows the locked delay. A plain pfet (8/0.35 um) pulls `x` up on the other edge. The trim array (doc/trim_array.md) hangs on `x`, and an inverter (4/0.15 um nfet, 4/0.35 um pfet) drives the output, whose rising edge is the trimmed edge. Each code adds its units to `x` and slows its fall.
+`trimmed_stage` delays one phase by a 6-bit code. A rising input turns on four input switches (4/0.15 um) in series with five starving fingers (16/0.45 um) on `vn`, which pull the trimmed node `x` down. A delay-cell stage starves through two fingers of 8/0.9 um, so the stage's starving W/L is m = 10 times that of the delay cell's locked stage, and its step follows the locked delay. Counted with the switches in series, the stage's stack is 5.9 times as strong as the cell's. A plain pfet (8/0.35 um) pulls `x` up on the other edge. The trim array (doc/trim_array.md) hangs on `x`, and an inverter (4/0.15 um nfet, 4/0.35 um pfet) drives the output, whose rising edge is the trimmed edge. Each code adds its units to `x` and slows its fall.
 
 The stage draws its bias from a second `line_bias` on the same control voltage, never from the one that feeds the line. The delay cell has no PMOS starving (N1 of the design review), so the stage has no `vp`.
 
@@ -17,16 +17,16 @@ The nfets sit mirrored in one p+ ring, with dummies only at the ends of the star
 
 | Quantity | Value |
 |---|---|
-| m, starving width of the trimmed edge over that of a delay-cell stage | 5 (80/1 um against 16/1 um) |
+| m, starving W/L of the trimmed edge over that of a delay-cell stage | 10 (5 x 16/0.45 um against 2 x 8/0.9 um) |
 | load on the output | 100 fF, the straps and the sampler clocks of one phase |
 | input capacitance | 16 um x 0.15 um of nfet gate and 8 um x 0.35 um of pfet gate, about 57 fF with overlap and wiring |
-| load on its bias `vn` | five 16/1 um gates, about 0.72 pF with wiring |
+| load on its bias `vn` | five 16/0.45 um gates |
 
 ## Trim bench
 
-`benches/trim.sp` drives the stage from a delay cell that also drives the next cell of the line. Three fixed-slope steps of the control voltage bring the driving cell to 500 ps in the same run. Every code from 0 to 63 is then set with `alter`, and the delay from the rising tap to the rising output is measured on the second rising edge of a 250 MHz clock, with a 20 ps maximum step. On the first edge after the operating point the bottom plates of the bits that are off start from ground rather than from where the last rise of the node left them; the node's fall then pulls them below ground and their switches clamp them, which made the first drawn array look far more even than it was. A last run at code 63 takes the stage's own supply current over the second 4 ns period. `benches/trim_steps.tcl` reads the 64 delays and prints the smallest and largest step, the mean step, the step from 31 to 32, and the range from code 32 down to 0 and up to 63. The deck selects ngspice's KLU solver, which runs the extracted array about twice as fast.
+`benches/trim.sp` drives the stage through input A of an inverter pair from a tap, the output of a delay cell that also drives the next cell of the line, as the DLL will. In the same run, the shared operating point search of `benches/operating_point.ctl` brings the driving cell's falling-edge delay within 1 ps of 500 ps, or else voids the run. Every code from 0 to 63 is then set with `alter`, and the delay from the falling tap to the rising output is measured on the second falling edge of a 250 MHz clock, with a 20 ps maximum step. On the first edge after the operating point the bottom plates of the bits that are off start from ground rather than from where the last rise of the node left them; the node's fall then pulls them below ground and their switches clamp them, which made the first drawn array look far more even than it was. A last run at code 63 takes the stage's own supply current over the second 4 ns period. `benches/trim_steps.tcl` reads the 64 delays and prints the smallest and largest step, the mean step, the step from 31 to 32, and the range from code 32 down to 0 and up to 63. The deck selects ngspice's KLU solver, which runs the extracted array about twice as fast.
 
-`tests/trim_step.test` runs the bench at tt for codes 0, 31, 32, 62 and 63, once as written and once with a 2 ps step at the control voltage that the first run found, and compares the steps at the carry into bit 5 and at bit 0 (they must agree within 0.1 ps). It also compares the mean step with the estimate t_stage x C_unit x f / (m x C_stage) of `benches/step_hand.tcl`. The drawn delay cell starves only its first inverter on a rising edge, so t_stage is the whole locked cell delay of 500 ps and C_stage the load of that first node: its extracted wiring, the gates of the second inverter from their drawn areas and the kit's oxide, its drain junctions and its MIM unit. C_unit comes from the unit's drawn area and the kit's MIM values at tt, and f = C_unit / (C_unit + C_off) is the share of a unit that a bit gains when its switch closes, with C_off the extracted ground capacitance of bit 5's plates and switch drain per unit.
+`tests/trim_step.test` runs the bench at tt for codes 0, 31, 32, 62 and 63, once as written and once with a 2 ps step at the control voltage that the first run found, and compares the steps at the carry into bit 5 and at bit 0 (they must agree within 0.1 ps). It also compares the mean step with the estimate t_stage x C_unit x f / (m x C_stage) of `benches/step_hand.tcl`. The loop locks the falling edge of a tap, which the delay cell's second inverter starves, so C_stage is the tap's load (the driving cell's output, the next cell's input and the pair's input: extracted wiring, gates from their drawn areas and the kit's oxide, and drain junctions), and t_stage is the time the tap's locked ramp takes from the supply to half of it, five sixths of the 80 to 20 % fall time that the bench prints. m is taken with each stack's switches in series with its starving fingers. C_unit comes from the unit's drawn area and the kit's MIM values at tt, and f = C_unit / (C_unit + C_off) is the share of a unit that a bit gains when its switch closes, with C_off the extracted ground capacitance of bit 5's plates and switch drain per unit.
 
 ## Results
 
