@@ -30,6 +30,9 @@ xidle7 0 idle7 vn vdd 0 delay_cell
 .control
 * The sparse solver KLU runs the extracted cells about twice as fast as the default.
 option klu
+* A tight truncation-error tolerance keeps each edge within about 0.1 ps; with the default one an edge
+* of the mismatch bench moved by 2 ps between runs 0.14 mV of control apart.
+option trtol=1
 set curve = delay_curve.txt
 set fall_curve = fall_curve.txt
 set bias_curve = bias_curve.txt

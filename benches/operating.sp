@@ -32,6 +32,9 @@ xidle6 0 idle6 vn vdd 0 delay_cell
 
 .control
 option klu
+* A tight truncation-error tolerance keeps each edge within about 0.1 ps; with the default one an edge
+* of the mismatch bench moved by 2 ps between runs 0.14 mV of control apart.
+option trtol=1
 op
 let half_now = v(vdd)/2
 let high_now = 0.8*v(vdd)

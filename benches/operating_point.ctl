@@ -95,13 +95,19 @@ while $search_ready
   end
 
   * Secant after the first round
+  * A step under 1 mV moves the delay by little more than the benches' edge noise, so a secant over it
+  * that shows the delay rising keeps the last rate instead of stopping the search.
   if $search_rounds > 1
     let search_secant = ($search_last_ps - search_delay)/(($control - $search_last_control)*1e3)
-    if search_secant <= 0
-      echo "Error: the operating point search stops where the delay per cell rose from $search_last_ps ps to $search_ps ps as the control went from $search_last_control V to $control V"
-      break
+    let search_span = abs($control - $search_last_control)
+    if search_secant > 0
+      set search_rate = $&search_secant
+    else
+      if search_span >= 1e-3
+        echo "Error: the operating point search stops where the delay per cell rose from $search_last_ps ps to $search_ps ps as the control went from $search_last_control V to $control V"
+        break
+      end
     end
-    set search_rate = $&search_secant
   end
 
   * Next control

@@ -20,6 +20,9 @@ cloadb outb 0 40f
 .control
 * The sparse solver KLU runs the extracted cells about twice as fast as the default.
 option klu
+* A tight truncation-error tolerance keeps each edge within about 0.1 ps; with the default one an edge
+* of the mismatch bench moved by 2 ps between runs 0.14 mV of control apart.
+option trtol=1
 set step = 5p
 op
 let half_now = v(vdd)/2

@@ -289,8 +289,8 @@ The library's cells were simulated together as the DLL will hold them, open loop
    * - L5
      - The trim, pair and mismatch benches brought the driving cell near 500 ps in three or four fixed-slope steps and never checked where they landed: 510.4 ps at ff_cold in the trim bench of commit 803f667.
      - major
-     - One search in ``benches/operating_point.ctl``, included by every bench that needs an operating point. It takes secant steps of at most 40 mV on falling edges, within a fixed count of 12 rounds, and prints an ``Error:`` line, which voids the run, when it lands more than 1 ps away.
-     - ``tests/operating_point.test``: a curve out of reach in the round count, a curve whose point lies past the supply or under 0.5 V, a delay that rises with control, and missing or garbled inputs all fail; reachable curves land within 1 ps of the hand-worked answer.
+     - One search in ``benches/operating_point.ctl``, included by every bench that needs an operating point. It takes secant steps of at most 40 mV on falling edges, within a fixed count of 12 rounds, and prints an ``Error:`` line, which voids the run, when it lands more than 1 ps away or when the delay rises over a step of 1 mV or more. Over a smaller step a rise is edge noise, and the search keeps its last rate. The benches that search set ngspice's ``trtol=1``, which keeps that noise near 0.1 ps; with the default tolerance one sample of the mismatch bench in the CI run of commit 0a42659 saw its delay rise by 1.9 ps over 0.14 mV and was voided.
+     - ``tests/operating_point.test``: a curve with 0.9 ps of ripple every 0.1 mV lands; a curve out of reach in the round count, a curve whose point lies past the supply or under 0.5 V, a delay that rises with control, and missing or garbled inputs all fail; reachable curves land within 1 ps of the hand-worked answer.
    * - L7
      - A lean cell either lost its matching or its control: small starving devices missed 1 % sigma, and a node of about 12 fF next to a large starving device let the switch dump it as it closed.
      - major

@@ -219,4 +219,15 @@ test fraction_edge {a falling edge count that is not whole fails} -body {
     errors [variant fraction_edge {set search_edge_count = 2} {set search_edge_count = 1.5}]
 } -result {Error: the operating point search needs a whole number for search_edge_count, not 1.5}
 
+# NOISE
+# A ripple of 0.9 ps every 0.1 mV stands in for the edge noise of a bench. On this curve a step under
+# 1 mV sees the delay rise, and the search keeps its last rate there instead of stopping.
+set noise [case noise]
+test noise_lands {a curve with ripple under 1 ps lands within 1 ps of 500 ps} -body {
+    if {[llength [dict get $noise errors]]} {
+        return "failed: [join [dict get $noise errors] {, }]"
+    }
+    expr {abs([dict get $noise figures search_ps] - 500) <= 1 ? "ok" : "landed at [dict get $noise figures search_ps] ps"}
+} -result ok
+
 cleanupTests

@@ -52,14 +52,16 @@ Figures from `signoff run signoff/tiles.toml` on commit af30e15, with the cells 
 | vn at that vctrl (V) | 0.656 | 0.687 | 0.638 | 0.744 | |
 | fall of the falling-edge delay at lock (ps/mV) | 2.19 | 1.39 | 2.23 | 0.83 | |
 | fall-to-fall minus rise-to-rise at lock, from the sweep (ps) | 6.6 | -8.3 | 24.9 | -15.1 | |
-| vctrl at the operating point, from the search (V) | 0.841 | 0.803 | 0.813 | | |
-| rise-to-rise delay at that point (ps) | 496.4 | 510.9 | 478.3 | | |
-| fall-to-fall minus rise-to-rise, as a magnitude (ps) | 3.6 | 11.1 | 21.7 | | at most 25 |
-| fall time of `out`, 80 to 20 % (ps) | 393.6 | 317.6 | 489.8 | | |
-| supply current of the cell (uA) | 27.53 | 29.43 | 26.63 | | at most 30 |
+| vctrl at the operating point, from the search (V) | 0.841 | 0.803 | 0.813 | 0.865 | |
+| rise-to-rise delay at that point (ps) | 496.4 | 510.9 | 478.3 | 515.9 | |
+| fall-to-fall minus rise-to-rise, as a magnitude (ps) | 3.6 | 11.1 | 21.7 | 15.7 | at most 25 (1.2 V) |
+| fall time of `out`, 80 to 20 % (ps) | 393.6 | 317.6 | 489.8 | 232.4 | |
+| supply current of the cell (uA) | 27.53 | 29.43 | 26.63 | 26.57 | at most 30 (1.2 V) |
 | delay sigma/mean, rising edges, 40 samples | 0.90 % | | | | at most 1 % |
 | delay sigma/mean, falling edges, same samples | 0.98 % | | | | |
 | extracted devices | 19 | | | | at most 24 |
+
+The column at ss_hot with a 1.1 V supply of the operating bench comes from `signoff sim signoff/tiles.toml operating --corner ss_hot --at vdd=1.1` on commit 0a42659, whose cells are those of the sign-off run; no row judges that point.
 
 The delay bench sweeps `vctrl` in 25 mV steps on the first rising and falling edges of a 250 MHz clock and interpolates the lock point on the falling edges, the edges that the DLL locks. The operating bench finds the point with the shared search of `benches/operating_point.ctl`, which holds the cell under test at 500 ps between falling edges within 1 ps, and measures the second period after the start, with the cell on a supply of its own. Its edge difference and the sweep's agree within a few ps, which checks the interpolation against a second simulation (tests/lock_voltage_sim.test does the same on the schematic).
 

@@ -30,24 +30,25 @@ The nfets sit mirrored in one p+ ring, with dummies only at the ends of the star
 
 ## Results
 
-From `signoff run signoff/tiles.toml` on commit 803f667, on the cells extracted with wire resistance. The figures of the rows are the sign-off's; the others are printed by the same runs of the trim bench.
+From `signoff run signoff/tiles.toml` in the CI run of commit 0a42659 on a clean clone, on the cells extracted with wire resistance. The figures of the rows are the sign-off's; the others are printed by the same runs of the trim bench.
 
 | Figure | tt | ss_hot | ff_cold | ss_hot, 1.1 V | Limit |
 |---|---|---|---|---|---|
-| smallest step (ps) | 1.631 | 2.044 | 1.126 | 2.005 | at least 1 |
-| largest step (ps) | 2.165 | 3.135 | 1.507 | 3.474 | at most 4 |
-| mean step (ps) | 1.910 | 2.678 | 1.304 | 2.831 | |
-| step from 31 to 32 (ps) | 2.005 | 2.957 | 1.266 | 3.163 | |
-| range from code 32 down to 0 (ps) | 63.96 | 93.31 | 43.22 | 101.07 | |
-| range from code 32 up to 63 (ps) | 56.34 | 75.44 | 38.92 | 77.31 | at least 30 |
-| supply current at code 63 (uA) | 108.45 | 123.63 | 95.20 | 111.79 | at most 110 |
-| driving cell at the found control voltage (ps) | 499.5 | 500.3 | 510.4 | 509.9 | |
+| smallest step (ps) | 1.260 | 2.140 | 1.744 | 1.780 | at least 1 |
+| largest step (ps) | 3.600 | 3.800 | 2.317 | 3.890 | at most 4 |
+| mean step (ps) | 2.560 | 2.995 | 2.008 | 2.839 | |
+| step from 31 to 32 (ps) | 2.660 | 3.250 | 2.001 | 3.150 | |
+| range from code 32 down to 0 (ps) | 85.53 | 108.06 | 66.04 | 106.71 | |
+| range from code 32 up to 63 (ps) | 75.73 | 80.65 | 60.49 | 72.17 | at least 30 |
+| supply current at code 63 (uA) | 108.61 | 123.10 | 96.76 | 110.90 | at most 110 |
+| driving cell, falling edges, at the found control voltage (ps) | 499.98 | 500.05 | 500.07 | 500.07 | |
+| fall time of the tap, 80 to 20 % (ps) | 466.6 | 388.3 | 557.9 | 289.1 | |
 
-The smallest step comes at code 62 to 63 in every corner. The steps shrink with the code: the mean of the first eight steps against that of the last eight is 2.06 and 1.77 ps at tt, 3.04 and 2.24 ps at ss_hot, and 1.38 and 1.24 ps at ff_cold. A larger node falls for longer, and what speeds up its later fall (the recovery of the stage's bias after the kick of its falling node, or the input switches' full turn-on) was not isolated. The supply row is missed at ss_hot and stands as out of reach: the node and the output load alone need about 118 uA there (doc/attempts/stage_supply_1.md). At ff_cold the three search steps left the driving cell at 510 ps, 2 % slow, and at ss_hot with 1.1 V the control stood at 0.999 V, where the line barely reaches 500 ps.
+The steps shrink with the code, from about 2.8 ps over the first eight to 2.4 ps over the last eight at tt and from 3.9 to 2.4 ps at ss_hot. The stage's input now comes from a pair output, which rises more slowly than the node falls, so a small node starts its fall while the input switches are still turning on. The tt curve holds one outlier: the edge of code 45 reads 1.2 ps late, which gives the largest and the smallest step at tt (3.60 and 1.26 ps) where its neighbours lie between 2.2 and 2.9 ps; both rows hold with it. The supply row is missed at ss_hot and stands as out of reach: the node and the output load alone need about 118 uA there (doc/attempts/stage_supply_1.md).
 
-The extracted stage holds 23 transistors. The removed-finger fault (one unit of bit 5 deleted) drives the smallest step to between -0.22 and -0.13 ps at the three corners of the same run, and the row stage_step_min catches it. In `tests/trim_step.test` (run on the same commit) a 2 ps step moved the steps from 31 to 32 and from 62 to 63 by 0.016 ps each, and the mean step at tt, 1.909 ps, lay 6.5 % above the estimate of 1.792 ps (C_stage 112.2 fF, C_unit 2.76 fF, C_off 1.03 fF per unit, m = 5, t_stage 500 ps).
+The extracted stage holds 23 transistors. The removed-finger fault (one unit of bit 5 deleted) drives the smallest step to between -0.33 and -0.14 ps at the three corners of the sign-off run of commit af30e15, and the row stage_step_min catches it. In `tests/trim_step.test` on commit 0a42659 the steps from 31 to 32 and from 62 to 63 agreed with a run at a tenth of the step within 0.1 ps, and the mean step at tt, 2.560 ps, lay 2.8 % above the estimate of 2.489 ps (C_stage 53.8 fF of tap, C_unit 2.76 fF, C_off 1.03 fF per unit, m = 5.83 with the switches in series, t_stage 388.8 ps from a tap fall time of 466.6 ps).
 
-Each corner of the trim bench took about 3 minutes in the sign-off run, about 24,000 time steps of the two extracted line biases, three delay cells and the stage. The rc extraction took about 2 s for the array and 3 s for the stage in `signoff run --only pex` on a configuration of those cells.
+Each corner of the trim bench took 4.2 to 4.5 minutes in the CI run of commit 0a42659, for the search, the 64 codes and the supply run of the two extracted line biases, three delay cells, the pair and the stage.
 
 ## Open
 
