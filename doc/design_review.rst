@@ -299,7 +299,7 @@ The library's cells were simulated together as the DLL will hold them, open loop
    * - W4
      - Each cell lengthens its output's high time by its fall-to-fall minus rise-to-rise delay, and each phase is high while its tap is low, so the detectors lose that time along the line.
      - major
-     - Row ``delay_edge_difference`` (at most 25 ps). The two stages are drawn alike, with equal PMOS switches and a MIM on ``mid`` that stands in for the pair input on ``out``; drawn probes with stage 2 heavier ran 80 to 130 ps apart, and a smaller stage-2 PMOS switch spread the difference over corners by 90 ps.
+     - Row ``delay_edge_difference`` (at most 25 ps). The two stages are drawn alike, with equal PMOS switches and a MIM on ``mid`` that stands in for the pair input on ``out``; drawn probes with stage 2 heavier ran 75 to 125 ps apart, and a smaller stage-2 PMOS switch spread the difference over corners by 90 ps.
      - Row ``delay_edge_difference``: 3.6, 11.1 and 21.7 ps at tt, ss_hot and ff_cold; the delay sweep's interpolated difference agrees (6.6, -8.3 and 24.9 ps signed).
    * - E1
      - With the MIM on ``mid`` that the edge difference needs, drawn probes with starving fingers of W/L 3.6 to 7 reached only 460 to 534 ps at full drive at ss_hot with a 1.1 V supply, because they lock with ``vn`` close to the bias's full-drive value there.

@@ -31,11 +31,11 @@ Cells abut in a row with `out` meeting the next cell's `in`, and `vn`, `vdd` and
 
 ## How it was sized
 
-The cell must draw at most 30 uA at its 500 ps operating point with a tap's load, reach 450 ps at ss_hot with a 1.1 V supply at full drive, and hold its two edges within 25 ps of each other at lock. Supply follows the switched capacitance, reach follows the starving current at full drive against that capacitance, and the edge difference follows how the two stages share the delay. We sized the cell on extracted layouts, because the schematic with estimated wiring missed the extracted edge difference by up to 100 ps.
+The cell must draw at most 30 uA at its 500 ps operating point with a tap's load, reach 450 ps at ss_hot with a 1.1 V supply at full drive, and hold its two edges within 25 ps of each other at lock. Supply follows the switched capacitance, reach follows the starving current at full drive against that capacitance, and the edge difference follows how the two stages share the delay. We sized the cell on extracted layouts, because the schematic misses the edge difference badly: at tt the schematic of the final sizes gives 70 ps where the extracted cell gives 4 ps.
 
-- The switch gates are the load of the previous node, so they are narrow (2.4 um), while the starving fingers are wide (8 um). Both stay on one stacked strip with a step in the diffusion. A first probe drew the switches in strips of their own, which needs a contacted node between switch and starving device, about 6 fF of junction and wiring a stage, and gave the same edge difference within 5 ps at equal sizes.
+- The switch gates are the load of the previous node, so they are narrow (2.4 um), while the starving fingers are wide (8 um). Both stay on one stacked strip with a step in the diffusion. A first probe drew the switches in strips of their own, which needs a contacted node between switch and starving device, about 6 fF of junction and wiring a stage, and gave the same edge difference within 6 ps at equal sizes.
 - The starving fingers are short and wide (W/L of about 9 each) so that the line locks with `vn` near 0.66 V at tt and 0.74 V at ss_hot with 1.1 V, well under the bias's 1.02 V at full drive. With the MIM on `mid`, probes with W/L of 3.6 to 7 reached only 460 to 534 ps at full drive at ss_hot with 1.1 V.
-- Each edge's delay is one starved ramp and one crossing of a slow ramp by the next stage, whose PMOS switch fights the still-conducting starved pull-down. With stage 2 driving the tap's load and stage 1 only `mid`, the falling edge ran 80 to 130 ps slower than the rising edge. Equal stages with equal PMOS switches and a MIM on `mid` that stands in for the pair input on `out` make the two paths nearly alike, and the edge difference stays within 25 ps at every corner. A larger stage-2 PMOS switch sped the rising edge, and a smaller one spread the difference over corners by 90 ps.
+- Each edge's delay is one starved ramp and one crossing of a slow ramp by the next stage, whose PMOS switch fights the still-conducting starved pull-down. With stage 2 driving the tap's load and stage 1 only `mid`, the falling edge ran 75 to 125 ps slower than the rising edge. Equal stages with equal PMOS switches and a MIM on `mid` that stands in for the pair input on `out` make the two paths nearly alike, and the edge difference stays within 25 ps at every corner. A larger stage-2 PMOS switch sped the rising edge, and a smaller one spread the difference over corners by 90 ps.
 - `line_bias` was re-ratioed for the lower `vn`: a 1:3 mirror, inputs of 2 x 0.42/6 um and a warm branch of 18 um a device, so that `vctrl` at lock lies between 0.80 and 0.85 V.
 
 The probe runs behind these choices used a Tcl script that wrote ngspice decks on the extracted cells of each sizing; neither the script nor its decks are kept in the repository.
