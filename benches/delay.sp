@@ -48,7 +48,7 @@ set half = $&half_now
 * SWEEP
 * The list runs past the highest supply; points at or above the supply are left to the last run. The
 * first rising and falling edges of the 250 MHz clock are taken, and the edges of the slowest point
-* cross within the 4.6 ns window at every corner.
+* cross within the 4.6 ns window at every corner of the sign-off.
 foreach control 0.750 0.775 0.800 0.825 0.850 0.875 0.900 0.925 0.950 0.975 1.000 1.025 1.050 1.075 1.100 1.125 1.150 1.175 1.200 1.225 1.250 1.275 1.300
   if $control < $supply - 0.001
     alter vcontrol dc = $control

@@ -321,3 +321,8 @@ The library's cells were simulated together as the DLL will hold them, open loop
      - major
      - The trim bench sets ``trtol=1`` and keeps its 20 ps step. In a run by hand at tt (five codes at a fixed control) that came within 0.12 ps of the tenth-step run at a third of the time of a 5 ps step.
      - ``tests/trim_step.test``: the steps at the carry into bit 5 and at bit 0 against a run at a tenth of the step.
+   * - D1
+     - Datasheets took the trim bench's loading for the DLL's, set no time for code changes, and named no temperatures.
+     - minor
+     - The datasheets state the bench's loading, change codes only while ``x`` is low, and name the corners.
+     - None; documents only.

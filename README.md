@@ -18,6 +18,8 @@ The first release assembles from these primitives an 8-phase 250 MHz DLL with a 
 
 Datasheets are in doc/delay_cell.md, doc/line_bias.md, doc/inverter_pair.md, doc/trim_array.md and doc/trimmed_stage.md. doc/chain.md holds a study of the DLL's parts together, open loop, run by hand.
 
+The sign-off's corners are tt at 27 C, ss at 125 C and ff at -40 C with a 1.2 V supply, and its rows at 1.1 V are judged at ss and 125 C. The datasheets' figures hold there, unless a figure names another corner. At ss, -40 C and 1.1 V the line does not reach one period at full drive, so the DLL cannot lock there.
+
 ## Use
 
 On a fresh machine, from the repository root:

@@ -31,7 +31,7 @@ Cells abut in a row with `out` meeting the next cell's `in`, and `vn`, `vdd` and
 
 ## How it was sized
 
-The cell must draw at most 30 uA at its 500 ps operating point with a tap's load, reach 450 ps at ss_hot with a 1.1 V supply at full drive, and hold its two edges within 25 ps of each other at lock. Supply follows the switched capacitance, reach follows the starving current at full drive against that capacitance, and the edge difference follows how the two stages share the delay. We sized the cell on extracted layouts, because the schematic misses the edge difference badly: at tt the schematic of the final sizes gives 70 ps where the extracted cell gives 4 ps.
+The cell must draw at most 30 uA at its 500 ps operating point with a tap's load, reach 450 ps at full drive at ss_hot (ss, 125 C) with a 1.1 V supply, and hold its two edges within 25 ps of each other at lock. Supply follows the switched capacitance, reach follows the starving current at full drive against that capacitance, and the edge difference follows how the two stages share the delay. We sized the cell on extracted layouts, because the schematic misses the edge difference badly: at tt the schematic of the final sizes gives 70 ps where the extracted cell gives 4 ps.
 
 - The switch gates are the load of the previous node, so they are narrow (2.4 um), while the starving fingers are wide (8 um). Both stay on one stacked strip with a step in the diffusion. A first probe drew the switches in strips of their own, which needs a contacted node between switch and starving device, about 6 fF of junction and wiring a stage, and gave the same edge difference within 6 ps at equal sizes.
 - The starving fingers are short and wide (W/L of about 9 each) so that the line locks with `vn` near 0.66 V at tt and 0.74 V at ss_hot with 1.1 V, well under the bias's 1.02 V at full drive. With the MIM on `mid`, probes with W/L of 3.6 to 7 reached only 460 to 534 ps at full drive at ss_hot with 1.1 V.
@@ -60,6 +60,12 @@ Figures from `signoff run signoff/tiles.toml` on commit af30e15, with the cells 
 | delay sigma/mean, rising edges, 40 samples | 0.90 % | | | | at most 1 % |
 | delay sigma/mean, falling edges, same samples | 0.98 % | | | | |
 | extracted devices | 19 | | | | at most 24 |
+
+The columns hold at their corners' temperatures: tt at 27 C, ss_hot (ss, resistors and capacitors high) at 125 C and ff_cold (ff, low) at -40 C. The lock window of 0.75 to 1.0 V holds at those three corners with a 1.2 V supply, and the reach at 1.1 V at ss_hot. The delay bench at two corners that the sign-off does not run (`signoff sim signoff/tiles.toml delay --corner ss_hot --at temp=-40` on commit 4b34b88 and `signoff sim signoff/tiles.toml delay --corner ff_cold --at temp=125` on the same commit) gives:
+
+- ss at -40 C, 1.2 V: the falling-edge delay passes 500 ps between `vctrl` = 1.000 V (513.3 ps) and 1.025 V (471.4 ps), above the lock window.
+- ff at 125 C, 1.2 V: the falling-edge delay is 314.5 ps already at `vctrl` = 0.75 V, so the lock lies below the window.
+- ss at -40 C, 1.1 V: with `vctrl` at the supply the delay is 510.6 ps between falling edges and 519.9 ps between rising edges, more than the 500 ps that one period over eight cells needs, so the line cannot lock there.
 
 The column at ss_hot with a 1.1 V supply of the operating bench comes from `signoff sim signoff/tiles.toml operating --corner ss_hot --at vdd=1.1` on commit 0a42659, whose cells are those of the sign-off run; no row judges that point.
 

@@ -2,6 +2,8 @@
 
 `trimmed_stage` delays one phase by a 6-bit code. A rising input turns on four input switches (4/0.15 um) in series with five starving fingers (16/0.45 um) on `vn`, which pull the trimmed node `x` down. A delay-cell stage starves through two fingers of 8/0.9 um, so the stage's starving W/L is m = 10 times that of the delay cell's locked stage, and its step follows the locked delay. Counted with the switches in series, the stage's stack is 5.9 times as strong as the cell's. A plain pfet (8/0.35 um) pulls `x` up on the other edge. The trim array (doc/trim_array.md) hangs on `x`, and an inverter (4/0.15 um nfet, 4/0.35 um pfet) drives the output, whose rising edge is the trimmed edge. Each code adds its units to `x` and slows its fall.
 
+A stage's code is changed only while its output is high, that is while `x` is low. A bit turned off while `x` is high fails: its switch leaves the bottom plates at ground under charged units, the next fall of `x` pulls them below ground, the off switch conducts, and the bit counts as on for that edge. That edge is then late by many steps, and the edges after it settle slowly. The nodes of the DLL's eight stages are low at different times, so a code bus that updates all eight at one instant reaches some of them while `x` is high.
+
 The stage draws its bias from a second `line_bias` on the same control voltage, never from the one that feeds the line. The delay cell has no PMOS starving (N1 of the design review), so the stage has no `vp`.
 
 | Port | Layer | Where |
@@ -24,13 +26,13 @@ The nfets sit mirrored in one p+ ring, with dummies only at the ends of the star
 
 ## Trim bench
 
-`benches/trim.sp` drives the stage through input A of an inverter pair from a tap, the output of a delay cell that also drives the next cell of the line, as the DLL will. In the same run, the shared operating point search of `benches/operating_point.ctl` brings the driving cell's falling-edge delay within 1 ps of 500 ps, or else voids the run. Every code from 0 to 63 is then set with `alter`, and the delay from the falling tap to the rising output is measured on the second falling edge of a 250 MHz clock, with a 20 ps maximum step. On the first edge after the operating point the bottom plates of the bits that are off start from ground rather than from where the last rise of the node left them; the node's fall then pulls them below ground and their switches clamp them, which made the first drawn array look far more even than it was. A last run at code 63 takes the stage's own supply current over the second 4 ns period. `benches/trim_steps.tcl` reads the 64 delays and prints the smallest and largest step, the mean step, the step from 31 to 32, and the range from code 32 down to 0 and up to 63. The deck selects ngspice's KLU solver, which runs the extracted array about twice as fast.
+`benches/trim.sp` drives the stage through input A of an inverter pair from a tap, the output of a delay cell that also drives the next cell of the line. Its biases are loaded more lightly than in the DLL: the stage stands alone on its line bias, where the DLL puts eight stages on one; the line's bias carries the bench's three delay cells, where the DLL has ten; and the control is set where the driving cell, the second behind the ideal clock edge, gives 500 ps in the second period after the start, while the bias is still settling (E3 in the design review's "Review after the library cells"). The stage's step and range depend on all three. In the same run, the shared operating point search of `benches/operating_point.ctl` brings the driving cell's falling-edge delay within 1 ps of 500 ps, or else voids the run. Every code from 0 to 63 is then set with `alter`, and the delay from the falling tap to the rising output is measured on the second falling edge of a 250 MHz clock, with a 20 ps maximum step. On the first edge after the operating point the bottom plates of the bits that are off start from ground rather than from where the last rise of the node left them; the node's fall then pulls them below ground and their switches clamp them, which made the first drawn array look far more even than it was. A last run at code 63 takes the stage's own supply current over the second 4 ns period. `benches/trim_steps.tcl` reads the 64 delays and prints the smallest and largest step, the mean step, the step from 31 to 32, and the range from code 32 down to 0 and up to 63. The deck selects ngspice's KLU solver, which runs the extracted array about twice as fast.
 
 `tests/trim_step.test` runs the bench at tt for codes 0, 31, 32, 62 and 63, once as written and once with a 2 ps step at the control voltage that the first run found, and compares the steps at the carry into bit 5 and at bit 0 (they must agree within 0.1 ps). It also compares the mean step with the estimate t_stage x C_unit x f / (m x C_stage) of `benches/step_hand.tcl`. The loop locks the falling edge of a tap, which the delay cell's second inverter starves, so C_stage is the tap's load (the driving cell's output, the next cell's input and the pair's input: extracted wiring, gates from their drawn areas and the kit's oxide, and drain junctions), and t_stage is the time the tap's locked ramp takes from the supply to half of it, five sixths of the 80 to 20 % fall time that the bench prints. m is taken with each stack's switches in series with its starving fingers. C_unit comes from the unit's drawn area and the kit's MIM values at tt, and f = C_unit / (C_unit + C_off) is the share of a unit that a bit gains when its switch closes, with C_off the extracted ground capacitance of bit 5's plates and switch drain per unit.
 
 ## Results
 
-From `signoff run signoff/tiles.toml` in the CI run of commit 0a42659 on a clean clone, on the cells extracted with wire resistance. The figures of the rows are the sign-off's; the others are printed by the same runs of the trim bench.
+From `signoff run signoff/tiles.toml` in the CI run of commit 0a42659 on a clean clone, on the cells extracted with wire resistance. The figures of the rows are the sign-off's; the others are printed by the same runs of the trim bench. The table holds for the bench's loading. A stage among the DLL's eight on one bias, with ten cells on the line's bias and the control at the line's settled lock point, has a larger range and a larger mean step at tt and ff_cold than the table gives, in runs made in reviewing this datasheet that the repository does not keep.
 
 | Figure | tt | ss_hot | ff_cold | ss_hot, 1.1 V | Limit |
 |---|---|---|---|---|---|
@@ -44,7 +46,7 @@ From `signoff run signoff/tiles.toml` in the CI run of commit 0a42659 on a clean
 | driving cell, falling edges, at the found control voltage (ps) | 499.98 | 500.05 | 500.07 | 500.07 | |
 | fall time of the tap, 80 to 20 % (ps) | 466.6 | 388.3 | 557.9 | 289.1 | |
 
-The steps shrink with the code, from about 2.8 ps over the first eight to 2.4 ps over the last eight at tt and from 3.9 to 2.4 ps at ss_hot. The stage's input now comes from a pair output, which rises more slowly than the node falls, so a small node starts its fall while the input switches are still turning on. The tt curve holds one outlier: the edge of code 45 reads 1.2 ps late, which gives the largest and the smallest step at tt (3.60 and 1.26 ps) where its neighbours lie between 2.2 and 2.9 ps; both rows hold with it. The supply row is missed at ss_hot and stands as out of reach: the node and the output load alone need about 118 uA there (doc/attempts/stage_supply_1.md).
+On the trim bench the steps shrink with the code, from about 2.8 ps over the first eight to 2.4 ps over the last eight at tt and from 3.9 to 2.4 ps at ss_hot. The stage's input now comes from a pair output, which rises more slowly than the node falls, so a small node starts its fall while the input switches are still turning on. The bench's tt curve holds one outlier: the edge of code 45 reads 1.2 ps late, which gives the largest and the smallest step at tt (3.60 and 1.26 ps) where its neighbours lie between 2.2 and 2.9 ps; both rows hold with it. The supply row is missed at ss_hot and stands as out of reach: the node and the output load alone need about 118 uA there (doc/attempts/stage_supply_1.md).
 
 The extracted stage holds 23 transistors. The removed-finger fault (one unit of bit 5 deleted) drives the smallest step to between -0.33 and -0.14 ps at the three corners of the sign-off run of commit af30e15, and the row stage_step_min catches it. In `tests/trim_step.test` on commit 0a42659 the steps from 31 to 32 and from 62 to 63 agreed with a run at a tenth of the step within 0.1 ps, and the mean step at tt, 2.560 ps, lay 2.8 % above the estimate of 2.489 ps (C_stage 53.8 fF of tap, C_unit 2.76 fF, C_off 1.03 fF per unit, m = 5.83 with the switches in series, t_stage 388.8 ps from a tap fall time of 466.6 ps).
 
@@ -53,4 +55,5 @@ Each corner of the trim bench took 4.2 to 4.5 minutes in the CI run of commit 0a
 ## Open
 
 - `tiles::trimmed_stage` draws cleanly near its defaults. Drawn with one trim bit and the smallest devices, signoff's DRC found metal2 and metal3 spacing errors and metal3 bars too close to the MIM units, which the option checks do not yet refuse.
+- No bench loads the stage's and the line's biases as the DLL does (eight stages on one bias, ten cells on the other, the control at the settled lock point), so the table's steps and ranges stand for the trim bench's loading only.
 - The stage's input capacitance, about 57 fF from the drawn gate areas and the extracted wiring (`benches/step_hand.tcl` on the extracted netlist), is above the plan's 40 fF. The isolation buffer that drives it is the inverter pair of doc/inverter_pair.md, whose load the DLL must budget.
