@@ -26,7 +26,7 @@ The nfets sit mirrored in one p+ ring, with dummies only at the ends of the star
 
 ## Trim bench
 
-`benches/trim.sp` drives the stage through input A of an inverter pair from a tap, the output of a delay cell that also drives the next cell of the line. Its biases are loaded more lightly than in the DLL: the stage stands alone on its line bias, where the DLL puts eight stages on one; the line's bias carries the bench's three delay cells, where the DLL has ten; and the control is set where the driving cell, the second behind the ideal clock edge, gives 500 ps in the second period after the start, while the bias is still settling (E3 in the design review's "Review after the library cells"). The stage's step and range depend on all three. In the same run, the shared operating point search of `benches/operating_point.ctl` brings the driving cell's falling-edge delay within 1 ps of 500 ps, or else voids the run. Every code from 0 to 63 is then set with `alter`, and the delay from the falling tap to the rising output is measured on the second falling edge of a 250 MHz clock, with a 20 ps maximum step. On the first edge after the operating point the bottom plates of the bits that are off start from ground rather than from where the last rise of the node left them; the node's fall then pulls them below ground and their switches clamp them, which made the first drawn array look far more even than it was. A last run at code 63 takes the stage's own supply current over the second 4 ns period. `benches/trim_steps.tcl` reads the 64 delays and prints the smallest and largest step, the mean step, the step from 31 to 32, and the range from code 32 down to 0 and up to 63. The deck selects ngspice's KLU solver, which runs the extracted array about twice as fast.
+`benches/trim.sp` drives the stage through input A of an inverter pair from a tap, the output of a delay cell that also drives the next cell of the line. Its biases are loaded more lightly than in the DLL: the stage stands alone on its line bias, where the DLL puts eight stages on one; the line's bias carries the bench's three delay cells, where the DLL has ten; and the shared operating point search of `benches/operating_point.ctl` brings the falling-edge delay of the driving cell, the second behind the ideal clock edge, within 1 ps of 500 ps in the second period after the start, while the bias is still settling (E3 in the design review's "Review after the library cells"), or else voids the run. The stage's step and range depend on all three. Every code from 0 to 63 is then set with `alter`, and the delay from the falling tap to the rising output is measured on the second falling edge of a 250 MHz clock, with a 20 ps maximum step. On the first edge after the operating point the bottom plates of the bits that are off start from ground rather than from where the last rise of the node left them; the node's fall then pulls them below ground and their switches clamp them, which made the first drawn array look far more even than it was. A last run at code 63 takes the stage's own supply current over the second 4 ns period. `benches/trim_steps.tcl` reads the 64 delays and prints the smallest and largest step, the mean step, the step from 31 to 32, and the range from code 32 down to 0 and up to 63. The deck selects ngspice's KLU solver, which runs the extracted array about twice as fast.
 
 `tests/trim_step.test` runs the bench at tt for codes 0, 31, 32, 62 and 63, once as written and once with a 2 ps step at the control voltage that the first run found, and compares the steps at the carry into bit 5 and at bit 0 (they must agree within 0.1 ps). It also compares the mean step with the estimate t_stage x C_unit x f / (m x C_stage) of `benches/step_hand.tcl`. The loop locks the falling edge of a tap, which the delay cell's second inverter starves, so C_stage is the tap's load (the driving cell's output, the next cell's input and the pair's input: extracted wiring, gates from their drawn areas and the kit's oxide, and drain junctions), and t_stage is the time the tap's locked ramp takes from the supply to half of it, five sixths of the 80 to 20 % fall time that the bench prints. m is taken with each stack's switches in series with its starving fingers. C_unit comes from the unit's drawn area and the kit's MIM values at tt, and f = C_unit / (C_unit + C_off) is the share of a unit that a bit gains when its switch closes, with C_off the extracted ground capacitance of bit 5's plates and switch drain per unit.
 
@@ -55,5 +55,5 @@ Each corner of the trim bench took 4.2 to 4.5 minutes in the CI run of commit 0a
 ## Open
 
 - `tiles::trimmed_stage` draws cleanly near its defaults. Drawn with one trim bit and the smallest devices, signoff's DRC found metal2 and metal3 spacing errors and metal3 bars too close to the MIM units, which the option checks do not yet refuse.
-- No bench loads the stage's and the line's biases as the DLL does (eight stages on one bias, ten cells on the other, the control at the settled lock point), so the table's steps and ranges stand for the trim bench's loading only.
+- No bench loads the stage's and the line's biases as the DLL does: eight stages on one bias, ten cells on the other, the control at the settled lock point.
 - The stage's input capacitance, about 57 fF from the drawn gate areas and the extracted wiring (`benches/step_hand.tcl` on the extracted netlist), is above the plan's 40 fF. The isolation buffer that drives it is the inverter pair of doc/inverter_pair.md, whose load the DLL must budget.
