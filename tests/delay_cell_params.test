@@ -94,16 +94,16 @@ test head_limit_at {the starving L at the gate contact limit passes} -body {
 } -result {}
 
 test strip_limit_below {starving Ls that bring the pfet strips of the two stages together stop} -body {
-    check -pw_l 1 -ns1_l 2.165 -ns2_l 2.16
-} -returnCodes error -result {ns: L of 2.165 and 2.16 um put the pfet strips of the two stages too close, together at least 4.33 um is needed with this pw L and nw L}
+    check -pw_l 1 -ns1_l 2.065 -ns2_l 2.06
+} -returnCodes error -result {ns: L of 2.065 and 2.06 um put the pfet strips of the two stages too close, together at least 4.13 um is needed with this pw L and nw L}
 
 test strip_limit_at {starving Ls at the pfet strip limit pass} -body {
-    check -pw_l 1 -ns1_l 2.165 -ns2_l 2.165
+    check -pw_l 1 -ns1_l 2.065 -ns2_l 2.065
 } -result {}
 
 test strip_limit_full_switch {full-width switches need no step, so the drains lie closer and the same Ls stop} -body {
-    check -pw_l 1 -ns1_l 2.165 -ns2_l 2.165 -nw1_w 8 -nw2_w 8
-} -returnCodes error -result {ns: L of 2.165 and 2.165 um put the pfet strips of the two stages too close, together at least 4.36 um is needed with this pw L and nw L}
+    check -pw_l 1 -ns1_l 2.065 -ns2_l 2.065 -nw1_w 8 -nw2_w 8
+} -returnCodes error -result {ns: L of 2.065 and 2.065 um put the pfet strips of the two stages too close, together at least 4.36 um is needed with this pw L and nw L}
 
 # LOAD ON MID
 test cap_none {no load on mid passes} -body {
@@ -134,8 +134,8 @@ set limits {
     default {}
     area_at {-ns_w 2.5 -ns1_l 2 -ns2_l 2}
     area_below {-ns_w 2.5 -ns1_l 2 -ns2_l 1.995}
-    strip_at {-pw_l 1 -ns1_l 2.165 -ns2_l 2.165}
-    strip_below {-pw_l 1 -ns1_l 2.165 -ns2_l 2.16}
+    strip_at {-pw_l 1 -ns1_l 2.065 -ns2_l 2.065}
+    strip_below {-pw_l 1 -ns1_l 2.065 -ns2_l 2.06}
     head_at {-ns_w 10.35 -ns1_l 0.49 -ns2_l 3}
     head_below {-ns_w 10.35 -ns1_l 0.485 -ns2_l 3}
     wide_at {-nw1_w 8 -nw2_w 8}

@@ -60,8 +60,37 @@ test gate_four_items {a gate of four items stops} -body {
 } -returnCodes error -result {strip gate "g 0.15 2 1" must be {net length} or {net length width}}
 
 # STEP GAP
-test step_gap_value {a stepped gap holds a poly-to-diffusion space and a diffusion width} -body {
+test step_gap_value {a stepped gap holds a source/drain extension and a poly-to-diffusion space} -body {
     tiles::step_gap
-} -result 225
+} -result 325
+
+# The pieces of diffusion from the first gate's right edge to the second gate's left edge, as
+# {length height} in nm.
+proc gap_pieces {w sequence} {
+    set plan [tiles::strip_plan $w $sequence]
+    lassign [dict get $plan gates] first second
+    set from [lindex $first 2]
+    set to [lindex $second 1]
+    set result {}
+    foreach piece [dict get $plan pieces] {
+        lassign $piece x1 x2 height
+        if {$x1 >= $from && $x2 <= $to && $x2 > $x1} {
+            lappend result [list [expr {$x2 - $x1}] $height]
+        }
+    }
+    return $result
+}
+
+test step_full_to_narrow {the full diffusion runs 250 nm beyond a full gate before it steps down to a narrow one} -body {
+    gap_pieces 4 {vss {vn 1} - {in 0.15 2.4} mid}
+} -result {{250 4000} {75 2400}}
+
+test step_narrow_to_full {the full diffusion runs 250 nm beyond a full gate after a narrow one, in the other order} -body {
+    gap_pieces 4 {mid {in 0.15 2.4} - {vn 1} vss}
+} -result {{75 2400} {250 4000}}
+
+test step_equal {a gap between gates of one width holds a poly space and no step} -body {
+    gap_pieces 4 {vss {vn 1} - {in 0.15} mid}
+} -result {{210 4000}}
 
 cleanupTests

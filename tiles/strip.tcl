@@ -4,8 +4,8 @@ namespace eval tiles {}
 # column. A column is a net name, or "-" for an uncontacted diffusion gap between two gates of a
 # series stack. A gate is {net length} or {net length width}. A gate narrower than the strip lies along
 # its top edge, and so do the columns between such gates; a run of narrow gates meets a full gate only
-# across an uncontacted gap, where the diffusion steps down a poly-to-diffusion space from the narrow
-# gate. Gate poly stops at the end caps; the caller draws the heads.
+# across an uncontacted gap, where the diffusion steps down a source/drain extension beyond the full
+# gate and a poly-to-diffusion space from the narrow one. Gate poly stops at the end caps; the caller draws the heads.
 proc tiles::check_strip {type w sequence} {
     check_device $type
     check_grid W $w
@@ -71,10 +71,63 @@ proc tiles::strip_widths {w sequence} {
     return $widths
 }
 
-# An uncontacted gap where the diffusion steps: a poly-to-diffusion space beside the narrow gate and a
-# diffusion width beside the wide one, in nm.
+# An uncontacted gap where the diffusion steps, in nm: the full diffusion runs a source/drain extension
+# (poly.7) beyond the wide gate, and the narrow one a poly-to-diffusion space (poly.4) to the narrow gate.
 proc tiles::step_gap {} {
-    return [expr {max([rule_nm poly.space], [rule_nm poly.diff_space] + [rule_nm diff.width])}]
+    return [expr {max([rule_nm poly.space], [rule_nm diff.extension] + [rule_nm poly.diff_space])}]
+}
+
+# The plan of a strip in nm: its columns {net x1 x2 height}, its gates {net x1 x2 height}, its pieces
+# of diffusion {x1 x2 height}, all along the strip's top edge, and the x of its right edge. A gap
+# between gates of two widths is split where the diffusion steps down.
+proc tiles::strip_plan {w sequence} {
+    set cut [rule_nm licon.size]
+    set gate_gap [rule_nm licon.gate_space]
+    set end_margin [strip_end_margin]
+    set gap [rule_nm poly.space]
+    set step [rule_nm poly.diff_space]
+    set widths [strip_widths $w $sequence]
+
+    set x $end_margin
+    set columns {}
+    set gates {}
+    set pieces [list [list 0 $x [lindex $widths 0]]]
+    set index 0
+    foreach {column gate} $sequence {
+        set own [lindex $widths $index]
+        if {$column eq "-"} {
+            set before [lindex $widths [expr {$index - 1}]]
+            set after [lindex $widths [expr {$index + 1}]]
+            lappend columns [list - $x $x $own]
+            set span [expr {$before == $after ? $gap : [step_gap]}]
+            if {$before > $after} {
+                lappend pieces [list $x [expr {$x + $span - $step}] $before] [list [expr {$x + $span - $step}] [expr {$x + $span}] $after]
+            } elseif {$before < $after} {
+                lappend pieces [list $x [expr {$x + $step}] $before] [list [expr {$x + $step}] [expr {$x + $span}] $after]
+            } else {
+                lappend pieces [list $x [expr {$x + $span}] $before]
+            }
+            set x [expr {$x + $span}]
+        } else {
+            set start $x
+            if {[llength $columns]} {
+                set x [expr {$x + $gate_gap}]
+            }
+            lappend columns [list $column $x [expr {$x + $cut}] $own]
+            set x [expr {$x + $cut + $gate_gap}]
+            set stop [expr {$gate eq "" ? $x - $gate_gap + $end_margin : $x}]
+            lappend pieces [list $start $stop $own]
+        }
+        if {$gate ne ""} {
+            set length [nm [lindex $gate 1]]
+            set height [lindex $widths [expr {$index + 1}]]
+            lappend gates [list [lindex $gate 0] $x [expr {$x + $length}] $height]
+            lappend pieces [list $x [expr {$x + $length}] $height]
+            set x [expr {$x + $length}]
+        }
+        incr index 2
+    }
+    return [dict create columns $columns gates $gates pieces $pieces right [expr {$x - $gate_gap + $end_margin}]]
 }
 
 proc tiles::strip {name type w sequence} {
@@ -86,62 +139,15 @@ proc tiles::strip {name type w sequence} {
         set width [nm $w]
 
         # RULES IN NM
-        set cut [rule_nm licon.size]
-        set gate_gap [rule_nm licon.gate_space]
         set cut_inset [rule_nm licon.diff_enclosure_end]
-        set end_margin [strip_end_margin]
         set li_over [rule_nm li.enclosure_end]
         set m1_side [rule_nm met1.mcon_enclosure]
         set m1_end [rule_nm met1.mcon_enclosure_end]
-        set gap [rule_nm poly.space]
         set endcap [rule_nm poly.endcap]
 
-        set step [rule_nm poly.diff_space]
-        set widths [strip_widths $w $sequence]
-
         # COLUMNS AND GATES
-        # Each piece of diffusion is {x1 x2 height}; a gap between gates of two widths is split where
-        # the diffusion steps down.
-        set x $end_margin
-        set columns {}
-        set gates {}
-        set pieces [list [list 0 $x [lindex $widths 0]]]
-        set index 0
-        foreach {column gate} $sequence {
-            set own [lindex $widths $index]
-            if {$column eq "-"} {
-                set before [lindex $widths [expr {$index - 1}]]
-                set after [lindex $widths [expr {$index + 1}]]
-                lappend columns [list - $x $x $own]
-                set span [expr {$before == $after ? $gap : [step_gap]}]
-                if {$before > $after} {
-                    lappend pieces [list $x [expr {$x + $span - $step}] $before] [list [expr {$x + $span - $step}] [expr {$x + $span}] $after]
-                } elseif {$before < $after} {
-                    lappend pieces [list $x [expr {$x + $step}] $before] [list [expr {$x + $step}] [expr {$x + $span}] $after]
-                } else {
-                    lappend pieces [list $x [expr {$x + $span}] $before]
-                }
-                set x [expr {$x + $span}]
-            } else {
-                set start $x
-                if {[llength $columns]} {
-                    set x [expr {$x + $gate_gap}]
-                }
-                lappend columns [list $column $x [expr {$x + $cut}] $own]
-                set x [expr {$x + $cut + $gate_gap}]
-                set stop [expr {$gate eq "" ? $x - $gate_gap + $end_margin : $x}]
-                lappend pieces [list $start $stop $own]
-            }
-            if {$gate ne ""} {
-                set length [nm [lindex $gate 1]]
-                set height [lindex $widths [expr {$index + 1}]]
-                lappend gates [list [lindex $gate 0] $x [expr {$x + $length}] $height]
-                lappend pieces [list $x [expr {$x + $length}] $height]
-                set x [expr {$x + $length}]
-            }
-            incr index 2
-        }
-        set right [expr {$x - $gate_gap + $end_margin}]
+        set plan [strip_plan $w $sequence]
+        dict with plan {}
 
         new_cell $name
 

@@ -48,7 +48,7 @@ Every size is in um on the 5 nm grid. Each proc draws its own Magic cell, return
 | `tiles::guard_ring NAME p/n INNER ?-space S? ?-width W?` | a closed p+ ring for VSS, or an n+ ring in an n-well for VDD, around the box INNER | S at least 0.27, W at least 0.41, no point of INNER more than 15 um from the ring |
 | `tiles::mim NAME W L ?-contact area/right?` | a cap_mim_m3_1 with its plates on met3 and met4 | W and L at least 1.0 |
 | `tiles::poly_resistor NAME L` | an upright res_high_po_0p35 with a contacted head at each end | L at least 0.51 (the L that Magic extracts) |
-| `tiles::delay_cell NAME ?options?` | the delay cell with its rings | `-pw1_w 2.5 -pw2_w 2.5 -pw_l 0.35 -nw1_w 2.4 -nw2_w 2.4 -nw_l 0.15 -ns_w 8 -ns1_l 0.9 -ns2_l 0.9 -cap_w 2.2 -cap_l 2.2`; two starving fingers of at least 10 um2 in each stage, switches no wider than ns_w, ns1_l and ns2_l at least 0.49 and together at least 4 pw_l - 2 nw_l + 0.63 (0.015 more for each stage whose switch is as wide as ns_w), a MIM on mid of at least 1 x 1 um or none with `-cap_w 0 -cap_l 0` |
+| `tiles::delay_cell NAME ?options?` | the delay cell with its rings | `-pw1_w 2.5 -pw2_w 2.5 -pw_l 0.35 -nw1_w 2.4 -nw2_w 2.4 -nw_l 0.15 -ns_w 8 -ns1_l 0.9 -ns2_l 0.9 -cap_w 2.2 -cap_l 2.2`; two starving fingers of at least 10 um2 in each stage, switches no wider than ns_w, ns1_l and ns2_l at least 0.49 and together at least 4 pw_l - 2 nw_l + 0.43 (0.115 more for each stage whose switch is as wide as ns_w), a MIM on mid of at least 1 x 1 um or none with `-cap_w 0 -cap_l 0` |
 | `tiles::line_bias NAME ?options?` | the line bias with its rings | `-in_w 0.42 -in_l 6 -warm_w 18 -warm_l 1 -mirror_w 27 -mirror_l 0.5 -mirror_ratio 3 -out_w 2.8 -out_l 1 -res_l 2.7`; mirror ratio a whole number from 1 to 8 |
 | `tiles::inverter_pair NAME ?options?` | two matched inverters in islands of two fingers, D A B B A D on each strip, with shields, equal wiring and their rings | `-wn 0.42 -ln 0.15 -wp 1.05 -lp 0.35 -nf 4`; W and L per finger, nf the fingers of each inverter on each strip, a multiple of 4 |
 | `tiles::trim_array NAME ?options?` | a binary array of MIM units, bit k holding 2^k, common-centroid with a dummy border, switched to vss by nfets in two rings, with balance plates that even out each bit's off-state capacitance | `-bits 6 -unit_w 1 -unit_l 1 -switch_w 0.5 -switch_l 0.15 -balance {2 2.4 3 10 4 34.7 5 64}`; bits from 1 to 8, switch W per unit of each bit, balance in um2 of plate per bit |
