@@ -32,9 +32,13 @@ vtrim5 trim5 0 0
 .control
 * The sparse solver KLU runs the extracted array about twice as fast as the default.
 option klu
-* A tight truncation-error tolerance keeps each code's edge within about 0.1 ps of a run at a tenth
-* of the step. With the default one the step from 31 to 32 read 0.6 to 0.9 ps off at tt.
+* A tight truncation-error tolerance keeps each step within about 0.1 ps of a run at a tenth of the
+* time step. With the default one the step from 31 to 32 read 0.6 to 0.9 ps off at tt. A tight relative
+* tolerance holds the edges against where Newton's iteration stops: with the default 1e-3 the step
+* from code 5 to 6 at ff_cold read 0.60 ps at a 20 ps and at a 2 ps time step, and 1.95 ps with 1e-4,
+* between neighbours of 2.1 to 2.2 ps.
 option trtol=1
+option reltol=1e-4
 set step = 20p
 set curve = trim_curve.txt
 shell rm -f $curve
