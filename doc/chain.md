@@ -6,37 +6,37 @@ The deck finds `vctrl` in the same run, so that the falling edges of `line_in` a
 
 ## Results
 
-From `signoff sim signoff/tiles.toml chain` on commit af30e15, on the cells extracted with wire resistance. One corner took about 13 minutes of CPU at tt.
+From `signoff sim signoff/tiles.toml chain` on commit 6d4fc4e, at the corners tt, ss_hot and ff_cold, on the cells extracted with wire resistance.
 
 | Part (mA) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| delay line, ten cells | 0.267 | 0.286 | 0.258 |
-| two line biases | 0.030 | 0.038 | 0.026 |
+| delay line, ten cells | 0.267 | 0.286 | 0.257 |
+| two line biases | 0.030 | 0.037 | 0.025 |
 | five inverter pairs | 0.180 | 0.181 | 0.179 |
 | eight trimmed stages | 0.755 | 0.874 | 0.649 |
-| total of the above | 1.232 | 1.379 | 1.111 |
+| total of the above | 1.231 | 1.378 | 1.111 |
 | stage standing in for the PFD input on `pfd_ref` | 0.095 | 0.110 | 0.082 |
-| total with it | 1.327 | 1.489 | 1.193 |
+| total with it | 1.326 | 1.488 | 1.192 |
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vctrl (V) | 0.836 | 0.798 | 0.807 |
-| growth of the line over its last period (ps) | 26.8 | 14.6 | 41.2 |
-| shortest high time of the eight phases (ns) | 2.055 | 2.324 | 1.774 |
-| largest spacing error at code 63 (ps) | 20.7 | 18.0 | 23.2 |
-| largest spacing error at code 32 (ps) | 20.3 | 15.9 | 22.5 |
+| vctrl (V) | 0.833 | 0.796 | 0.803 |
+| growth of the line over its last period (ps) | 27.0 | 14.7 | 41.5 |
+| shortest high time of the eight phases (ns) | 2.050 | 2.320 | 1.768 |
+| largest spacing error at code 63 (ps) | 21.0 | 18.8 | 23.7 |
+| largest spacing error at code 32 (ps) | 20.5 | 16.3 | 22.9 |
 
 Spacings at tt and code 63, ph[k] to ph[k+1] (ps):
 
 | k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| spacing | 490.2 | 517.4 | 481.3 | 508.9 | 492.8 | 520.7 | 483.4 | 513.8 |
+| spacing | 489.8 | 517.7 | 480.9 | 509.0 | 492.4 | 521.0 | 483.1 | 514.7 |
 
-The lean cell takes the line from 0.68 to 0.27 mA at tt. The eight trimmed stages now draw 0.65 to 0.87 mA, more than half of the total, and the cut of the trim array's charge is the next step towards the plan's 1.20 mA. With the stand-in stage the parts reach 1.49 mA at ss_hot, 0.01 mA under the block's row before the PFD and charge pump.
+The lean cell takes the line from 0.68 to 0.27 mA at tt. The eight trimmed stages draw 0.65 to 0.87 mA, more than half of the total, and the cut of the trim array's charge is the next step towards the plan's 1.20 mA. With the stand-in stage the parts reach 1.49 mA at ss_hot, 0.01 mA under the block's row before the PFD and charge pump.
 
-The high time of every phase stays above 1.77 ns, against the 1.25 ns that the detectors need. It shrinks along the line at ff_cold, by about 18 ps a cell, stays within 25 ps at tt and grows by about 15 ps a cell at ss_hot, as the sign and size of each corner's edge difference would have it (doc/delay_cell.md).
+The high time of every phase stays above 1.76 ns, against the 1.25 ns that the detectors need. It shrinks along the line at ff_cold, by about 18 ps a cell, stays within 25 ps at tt and grows by about 15 ps a cell at ss_hot. This follows the sign and roughly the size of each corner's edge difference in the delay cell's datasheet (Results).
 
-The spacings alternate by about 15 ps around 500 ps, the same at both codes: a phase from output B of a pair lands about 10 to 15 ps earlier than one from output A. The pair bench takes both inputs on one tap with equal 40 fF loads and cannot see this, so the DLL's trim must carry it with the rest of the static skew.
+The spacings alternate by about 15 ps around 500 ps, and the two codes agree within 2.5 ps. A phase from output B of a pair lands 12 to 17 ps ahead of the middle of the two phases from output A around it, at every corner. The pair bench takes both inputs on one tap with equal 40 fF loads and cannot see this, so the DLL's trim must carry it with the rest of the static skew.
 
 ## Limits of the study
 

@@ -25,35 +25,36 @@ The cell is 13.8 x 14.7 um. Magic extracts 24 devices: 16 fingers of the two inv
 
 `benches/pair.sp` drives both inputs from one tap, the output of a delay cell loaded by the next cell of the line, as in the DLL. The delay cells are biased through the extracted `line_bias` and clocked at 250 MHz. In the same run, the shared operating point search of `benches/operating_point.ctl` sets the control voltage so that the driving cell's delay from a falling input to a falling tap, the edge that the DLL locks, lies within 1 ps of 500 ps, or else the run is void. Every edge is taken in the second clock period, after the line bias has settled from the start. Each output carries 40 fF, the input of a trimmed stage in the plan, because each pair output drives one trimmed stage and nothing else. The rising output edges follow the falling edge of the tap.
 
-The final transient runs with a 5 ps maximum step. A run at a tenth of that step moves the edge differences by less than 0.003 ps and the absolute edges by about 0.1 ps (`tests/pair_step.test`).
+The final transient runs with a 5 ps maximum step. On commit 6d4fc4e, a run at a tenth of that step at tt leaves the edge differences unchanged at the bench's 0.001 ps resolution, and moves the output delays by about 0.1 ps and the driving cell's delay by 0.3 ps (the two runs of `tests/pair_step.test`).
 
 ## Results
 
-Extracted cells with wire resistance, from `signoff run signoff/tiles.toml` on commit af30e15, on the tap of the lean delay cell (doc/delay_cell.md). The driving cell is held at 500 ps between falling edges by the shared search of `benches/operating_point.ctl`, and its output carries the next cell and the pair.
+Extracted cells with wire resistance, from `signoff run signoff/tiles.toml` on commit 6d4fc4e, on the tap of the lean delay cell (doc/delay_cell.md). The driving cell is held at 500 ps between falling edges by the shared search of `benches/operating_point.ctl`, and its output carries the next cell and the pair.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | offset, rising outputs (ps) | 0.015 | 0.016 | 0.015 | 0.2 |
-| offset, falling outputs (ps) | 0.017 | 0.021 | 0.016 | |
-| delay, tap falling to output rising (ps) | 363.6 | 353.2 | 346.6 | |
-| delay, tap rising to output falling (ps) | 256.2 | 364.0 | 194.2 | |
-| fall time of the tap, 80 to 20 % (ps) | 482.9 | 395.6 | 568.9 | |
+| offset, falling outputs (ps) | 0.017 | 0.021 | 0.015 | |
+| delay, tap falling to output rising (ps) | 368.3 | 356.8 | 350.3 | |
+| delay, tap rising to output falling (ps) | 257.3 | 365.0 | 195.3 | |
+| fall time of the tap, 80 to 20 % (ps) | 493.9 | 403.7 | 580.6 | |
 
 | Figure | Value | Limit |
 |---|---|---|
-| sigma of t(outA) - t(outB), rising outputs, 40 samples at tt | 5.69 ps | 1 ps |
+| sigma of t(outA) - t(outB), rising outputs, 40 samples at tt | 5.84 ps | 1 ps |
+| sigma of t(outA) - t(outB), falling outputs, same samples | 6.21 ps | |
 | effective input capacitance of one input, 1 ns ramp at tt (commit 5838756) | 18.7 fF, of which 10.8 fF is the devices | |
 | wiring capacitance of the extracted cell | 39.5 fF | |
 
 On the first delay cell's tap (commit 5838756) the spread was 9.10 ps on the rising outputs and 5.56 ps on the falling ones, and the tap fell in 543.2, 500.9 and 611.1 ps at tt, ss_hot and ff_cold.
 
-The input capacitance is the charge that input A draws over a 1 ns ramp from 0 to 1.2 V, divided by 1.2 V, with input B at ground and both outputs on 40 fF. It was taken at tt with an ngspice probe deck on the extracted pair of the same run; the deck is not in the repository.
+The input capacitance is the charge that input A draws over a 1 ns ramp from 0 to 1.2 V, divided by 1.2 V, with input B at ground and both outputs on 40 fF. It was taken at tt with an ngspice probe deck on the extracted pair of commit 5838756; the deck is not in the repository.
 
-The spread misses its row by a factor of nearly six and stays open with three recorded attempts (`doc/attempts/pair_sigma_*.md`). The rising output follows the starved falling edge of the tap, about 1.3 mV/ps at mid-swing, and starts when the pfet turns on. A schematic probe of 24 samples a case, with the pair on a schematic delay cell at lock, gives 7.5 ps with the pfet threshold mismatch alone and 0.3 ps with the nfet's; that probe is not in the repository either. Reaching 1 ps would need about 84 um2 of pfet gate per inverter. The falling outputs follow the sharper rising edge of the tap, and their spread comes from the nfet.
+The spread misses its row by a factor of nearly six and stays open with three recorded attempts (`doc/attempts/pair_sigma_*.md`). The rising output follows the starved falling edge of the tap and starts when the pfet turns on. At tt the tap falls at about 1.5 mV/ps between 45 and 55 % of the supply and rises at about 2.9 mV/ps, measured by hand on a copy of the tt deck of the run of commit 6d4fc4e, with the control voltage held at its locked 0.844 V. On the first delay cell (commit 5838756), a schematic probe of 24 samples a case, with the pair on a schematic delay cell at lock, gave 7.5 ps with the pfet threshold mismatch alone and 0.3 ps with the nfet's; that probe is not in the repository either. Scaled from that probe, reaching 1 ps would need about 84 um2 of pfet gate per inverter. The falling outputs follow the sharper rising edge of the tap, yet their spread is larger than that of the rising outputs, and no row judges it.
 
 ## Load on the line
 
-Each input adds its 18.7 fF to a tap. The delay benches carry one pair input on every tap, so the delay cell's rows are judged with it (doc/delay_cell.md); on the first delay cell the load took full drive at ss_hot with a 1.1 V supply from 425.9 to 449.0 ps, and on the lean cell full drive there is 439.9 ps with the load.
+Each input adds about 18.7 fF to a tap, the probe figure of commit 5838756. The delay benches carry one pair input on every tap, so the delay cell's rows are judged with it (doc/delay_cell.md). On the first delay cell (commit 5838756) the load took full drive at ss_hot with a 1.1 V supply from 425.9 to 449.0 ps. On the lean cell, full drive there gives 439.9 ps with the load in the run of commit 6d4fc4e.
 
 ## Options
 

@@ -1,6 +1,6 @@
 # Trimmed stage
 
-`trimmed_stage` delays one phase by a 6-bit code. A rising input turns on four input switches (4/0.15 um) in series with five starving fingers (16/0.45 um) on `vn`, which pull the trimmed node `x` down. A delay-cell stage starves through two fingers of 8/0.9 um, so the stage's starving W/L is m = 10 times that of the delay cell's locked stage, and its step follows the locked delay. Counted with the switches in series, the stage's stack is 5.9 times as strong as the cell's. A plain pfet (8/0.35 um) pulls `x` up on the other edge. The trim array (doc/trim_array.md) hangs on `x`, and an inverter (4/0.15 um nfet, 4/0.35 um pfet) drives the output, whose rising edge is the trimmed edge. Each code adds its units to `x` and slows its fall.
+`trimmed_stage` delays one phase by a 6-bit code. A rising input turns on four input switches (4/0.15 um) in series with five starving fingers (16/0.45 um) on `vn`, which pull the trimmed node `x` down. A delay-cell stage starves through two fingers of 8/0.9 um, so the stage's starving W/L is m = 10 times that of the delay cell's locked stage, and its step follows the locked delay. Counted with the switches in series, the stage's stack is 5.8 times as strong as the cell's. A plain pfet (8/0.35 um) pulls `x` up on the other edge. The trim array (doc/trim_array.md) hangs on `x`, and an inverter (4/0.15 um nfet, 4/0.35 um pfet) drives the output, whose rising edge is the trimmed edge. Each code adds its units to `x` and slows its fall.
 
 A stage's code is changed only while its output is high, that is while `x` is low. A bit turned off while `x` is high fails: its switch leaves the bottom plates at ground under charged units, the next fall of `x` pulls them below ground, the off switch conducts, and the bit counts as on for that edge. That edge is then late by many steps, and the edges after it settle slowly. The nodes of the DLL's eight stages are low at different times, so a code bus that updates all eight at one instant reaches some of them while `x` is high.
 
@@ -32,25 +32,23 @@ The nfets sit mirrored in one p+ ring, with dummies only at the ends of the star
 
 ## Results
 
-From `signoff run signoff/tiles.toml` in the CI run of commit 0a42659 on a clean clone, on the cells extracted with wire resistance. The figures of the rows are the sign-off's; the others are printed by the same runs of the trim bench. The table holds for the bench's loading. A stage among the DLL's eight on one bias, with ten cells on the line's bias and the control at the line's settled lock point, has a larger range and a larger mean step at tt and ff_cold than the table gives, in runs made in reviewing this datasheet that the repository does not keep.
+From the sign-off run of commit 6d4fc4e (`signoff run signoff/tiles.toml`), on the cells extracted with wire resistance. The figures of the rows are the sign-off's; the others are printed by the same runs of the trim bench. The table holds for the bench's loading. A stage among the DLL's eight on one bias, with ten cells on the line's bias and the control at the line's settled lock point, has a larger range and a larger mean step at tt and ff_cold than the table gives, in runs made in reviewing this datasheet that the repository does not keep.
 
 | Figure | tt | ss_hot | ff_cold | ss_hot, 1.1 V | Limit |
 |---|---|---|---|---|---|
-| smallest step (ps) | 1.260 | 2.140 | 1.744 | 1.780 | at least 1 |
-| largest step (ps) | 3.600 | 3.800 | 2.317 | 3.890 | at most 4 |
-| mean step (ps) | 2.560 | 2.995 | 2.008 | 2.839 | |
-| step from 31 to 32 (ps) | 2.660 | 3.250 | 2.001 | 3.150 | |
-| range from code 32 down to 0 (ps) | 85.53 | 108.06 | 66.04 | 106.71 | |
-| range from code 32 up to 63 (ps) | 75.73 | 80.65 | 60.49 | 72.17 | at least 30 |
-| supply current at code 63 (uA) | 108.61 | 123.10 | 96.76 | 110.90 | at most 110 |
-| driving cell, falling edges, at the found control voltage (ps) | 499.98 | 500.05 | 500.07 | 500.07 | |
-| fall time of the tap, 80 to 20 % (ps) | 466.6 | 388.3 | 557.9 | 289.1 | |
+| smallest step (ps) | 2.290 | 2.160 | 1.553 | 1.790 | at least 1 |
+| largest step (ps) | 2.990 | 3.840 | 2.352 | 3.860 | at most 4 |
+| mean step (ps) | 2.620 | 3.042 | 2.055 | 2.858 | |
+| step from 31 to 32 (ps) | 2.760 | 3.300 | 1.795 | 3.150 | |
+| range from code 32 down to 0 (ps) | 87.48 | 109.57 | 67.36 | 107.37 | |
+| range from code 32 up to 63 (ps) | 77.55 | 82.09 | 62.09 | 72.67 | at least 30 |
+| supply current at code 63 (uA) | 108.75 | 123.40 | 96.70 | 111.39 | at most 110 |
+| driving cell, falling edges, at the found control voltage (ps) | 499.97 | 499.92 | 499.95 | 500.08 | |
+| fall time of the tap, 80 to 20 % (ps) | 479.3 | 398.4 | 571.2 | 292.1 | |
 
-On the trim bench the steps shrink with the code, from about 2.8 ps over the first eight to 2.4 ps over the last eight at tt and from 3.9 to 2.4 ps at ss_hot. The stage's input now comes from a pair output, which rises more slowly than the node falls, so a small node starts its fall while the input switches are still turning on. The bench's tt curve holds one outlier: the edge of code 45 reads 1.2 ps late, which gives the largest and the smallest step at tt (3.60 and 1.26 ps) where its neighbours lie between 2.2 and 2.9 ps; both rows hold with it. The supply row is missed at ss_hot and stands as out of reach: the node and the output load alone need about 118 uA there (doc/attempts/stage_supply_1.md).
+On the trim bench the steps shrink with the code, from about 2.8 ps over the first eight to 2.4 ps over the last eight at tt and from 3.7 to 2.4 ps at ss_hot. The stage's input comes from a pair output, which rises more slowly than the node falls, so a small node starts its fall while the input switches are still turning on. No single code stands out in the tt curve. Its largest steps (2.99 ps) lie low in the code, from 19 to 20 and from 25 to 26, and its smallest (2.29 ps) high, from 58 to 59. At ff_cold one step does stand out. The step from 53 to 54 reads 1.55 ps and gives the smallest step at ff_cold, where the other steps into bit 1 lie between 1.82 and 2.31 ps. The outlier is numerical. With the control held at the run's 0.786213 V, the bench run by hand for codes 49, 50 and 52 to 55 on commit 6d4fc4e reads the step at 1.55 ps with a 20 ps time step and 1.59 ps with a 2 ps one, but 1.93 ps with reltol 1e-5 and 1.91 ps with 1e-6, so the edge at code 54 is about 0.35 ps early at the bench's reltol of 1e-4. The bench keeps 1e-4, because 1e-5 doubles its run time, and the smallest-step row holds with the outlier. The supply row is missed at ss_hot and stands as out of reach: the node and the output load alone need about 118 uA there ("Stage supply, attempt 1").
 
-The extracted stage holds 23 transistors. The removed-finger fault (one unit of bit 5 deleted) drives the smallest step to between -0.33 and -0.14 ps at the three corners of the sign-off run of commit af30e15, and the row stage_step_min catches it. In `tests/trim_step.test` on commit 0a42659 the steps from 31 to 32 and from 62 to 63 agreed with a run at a tenth of the step within 0.1 ps, and the mean step at tt, 2.560 ps, lay 2.8 % above the estimate of 2.489 ps (C_stage 53.8 fF of tap, C_unit 2.76 fF, C_off 1.03 fF per unit, m = 5.83 with the switches in series, t_stage 388.8 ps from a tap fall time of 466.6 ps).
-
-Each corner of the trim bench took 4.2 to 4.5 minutes in the CI run of commit 0a42659, for the search, the 64 codes and the supply run of the two extracted line biases, three delay cells, the pair and the stage.
+The extracted stage holds 23 transistors. The removed-finger fault (one unit of bit 5 deleted) drives the smallest step to between -0.34 and -0.15 ps at the three corners of the sign-off run of commit 6d4fc4e, and the row stage_step_min catches it. In `tests/trim_step.test` on commit 3498df9 the steps from 31 to 32 and from 62 to 63 agreed with a run at a tenth of the step within 0.1 ps (by 0.02 and 0.03 ps), and the mean step at tt, 2.620 ps, lay 2.4 % above the estimate of 2.557 ps (C_stage 53.8 fF of tap, C_unit 2.76 fF, C_off 1.03 fF per unit, m = 5.83 with the switches in series, t_stage 399.4 ps from a tap fall time of 479.3 ps).
 
 ## Open
 
