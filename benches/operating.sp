@@ -32,11 +32,9 @@ xidle6 0 idle6 vn vdd 0 delay_cell
 
 .control
 option klu
-* A tight truncation-error tolerance holds each edge against the time step: with the default one an edge
-* of the mismatch bench moved by 2 ps between runs 0.14 mV of control apart. A tight relative tolerance
-* holds it against where Newton's iteration stops: with the default 1e-3 the delay of a sample of the
-* pair bench at tt jumped by 2.7 ps between control points 0.2 mV apart, where its slope gives 0.5 ps,
-* and rose by up to 0.7 ps where it falls; with 1e-4 it rose by up to 0.6 ps.
+* A tight truncation-error tolerance keeps each edge steady against the time step; with the default one
+* an edge of the mismatch bench moved by 2 ps between runs 0.14 mV of control apart. The tight relative
+* tolerance is there for the reason given in benches/pair.sp.
 option trtol=1
 option reltol=1e-4
 op

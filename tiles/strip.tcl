@@ -5,7 +5,8 @@ namespace eval tiles {}
 # series stack. A gate is {net length} or {net length width}. A gate narrower than the strip lies along
 # its top edge, and so do the columns between such gates; a run of narrow gates meets a full gate only
 # across an uncontacted gap, where the diffusion steps down a source/drain extension beyond the full
-# gate and a poly-to-diffusion space from the narrow one. Gate poly stops at the end caps; the caller draws the heads.
+# gate and a poly-to-diffusion space from the narrow one. Gate poly stops at the end caps; the caller
+# draws the heads.
 proc tiles::check_strip {type w sequence} {
     check_device $type
     check_grid W $w
